@@ -1,0 +1,441 @@
+# Delay and slew tables of a pad's core-side arcs
+package require Tcl 8.6
+package provide kopje::arcs 0.1
+
+namespace eval kopje::arcs {}
+
+# waveform crossings
+
+# First time after AFTER at which VALUES crosses LEVEL in DIRECTION
+# (rise or fall), linearly interpolated between samples.
+proc kopje::arcs::crossing {times values level direction {after -1e99}} {
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "crossing: waveform needs two or more samples of time and value"
+    }
+    if {$direction ni {rise fall}} {
+        error "crossing: direction must be rise or fall, not $direction"
+    }
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        if {$time > $after} {
+            if {$direction eq "rise"} {
+                set crossed [expr {$previous_value < $level && $value >= $level}]
+            } else {
+                set crossed [expr {$previous_value > $level && $value <= $level}]
+            }
+            if {$crossed} {
+                set at [expr {$previous_time + ($level - $previous_value)
+                    * ($time - $previous_time) / double($value - $previous_value)}]
+                if {$at >= $after} {
+                    return $at
+                }
+            }
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    error "no $direction crossing of [format %.4g $level] V after [format %.4g $after] s"
+}
+
+# value of a waveform at time T, linearly interpolated
+proc kopje::arcs::value_at {times values t} {
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} {
+        error "value_at: [format %.4g $t] s lies outside the waveform"
+    }
+    set previous_time [lindex $times 0]
+    set previous_value [lindex $values 0]
+    foreach time $times value $values {
+        if {$time >= $t} {
+            if {$time == $previous_time} {
+                return $value
+            }
+            return [expr {$previous_value + ($t - $previous_time)
+                * ($value - $previous_value) / double($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous_value $value
+    }
+    return [lindex $values end]
+}
+
+# Delay and transition of one output edge. EDGE holds the input's swing
+# and the output's swing as {low high}; HEADER the library thresholds.
+# The output must have settled within SETTLE of its swing before the
+# input edge starts and before WINDOW_END, so a table entry never comes
+# from an edge that had not finished.
+proc kopje::arcs::measure_edge {times input output edge header} {
+    dict with edge {}
+    lassign $input_swing input_low input_high
+    lassign $output_swing output_low output_high
+    set input_span [expr {$input_high - $input_low}]
+    set output_span [expr {$output_high - $output_low}]
+    if {$input_span <= 0 || $output_span <= 0} {
+        error "measure_edge: swings must be increasing pairs"
+    }
+    foreach name {input_threshold_pct_rise input_threshold_pct_fall
+            output_threshold_pct_rise output_threshold_pct_fall
+            slew_lower_threshold_pct_rise slew_upper_threshold_pct_rise
+            slew_lower_threshold_pct_fall slew_upper_threshold_pct_fall
+            slew_derate_from_library} {
+        if {![dict exists $header $name]} {
+            error "measure_edge: library header lacks $name"
+        }
+        set $name [dict get $header $name]
+    }
+
+    # settled before the edge and at the end of its window
+    set start_value [value_at $times $output $window_start]
+    set end_value [value_at $times $output $window_end]
+    if {$output_direction eq "rise"} {
+        set from $output_low
+        set to $output_high
+    } else {
+        set from $output_high
+        set to $output_low
+    }
+    if {abs($start_value - $from) > $settle * $output_span} {
+        error "output had not settled before the $input_direction input edge:\
+            [format %.4f $start_value] V against [format %.4f $from] V"
+    }
+    if {abs($end_value - $to) > $settle * $output_span} {
+        error "output had not settled by the end of its window:\
+            [format %.4f $end_value] V against [format %.4f $to] V"
+    }
+
+    set input_pct [dict get $header input_threshold_pct_$input_direction]
+    set output_pct [dict get $header output_threshold_pct_$output_direction]
+    set input_level [expr {$input_low + $input_pct / 100.0 * $input_span}]
+    set output_level [expr {$output_low + $output_pct / 100.0 * $output_span}]
+    set input_time [crossing $times $input $input_level $input_direction $window_start]
+    set output_time [crossing $times $output $output_level $output_direction $window_start]
+    if {$output_time > $window_end} {
+        error "output crossing lies after the end of its window"
+    }
+
+    set lower [dict get $header slew_lower_threshold_pct_$output_direction]
+    set upper [dict get $header slew_upper_threshold_pct_$output_direction]
+    set lower_level [expr {$output_low + $lower / 100.0 * $output_span}]
+    set upper_level [expr {$output_low + $upper / 100.0 * $output_span}]
+    if {$output_direction eq "rise"} {
+        set first [crossing $times $output $lower_level rise $window_start]
+        set second [crossing $times $output $upper_level rise $window_start]
+    } else {
+        set first [crossing $times $output $upper_level fall $window_start]
+        set second [crossing $times $output $lower_level fall $window_start]
+    }
+    set transition [expr {($second - $first) / $slew_derate_from_library}]
+    return [dict create delay [expr {$output_time - $input_time}] transition $transition \
+        input_time $input_time output_time $output_time]
+}
+
+# Input ramp for a library slew index: the slew between the thresholds
+# is the index times the derate, and the ramp is straight.
+proc kopje::arcs::ramp_time {slew header direction} {
+    set lower [dict get $header slew_lower_threshold_pct_$direction]
+    set upper [dict get $header slew_upper_threshold_pct_$direction]
+    set derate [dict get $header slew_derate_from_library]
+    if {$upper <= $lower} {
+        error "slew thresholds are not increasing: $lower and $upper"
+    }
+    return [expr {$slew * $derate / (($upper - $lower) / 100.0)}]
+}
+
+# table lookup
+
+# Bilinear interpolation in a Liberty table, extrapolating linearly past
+# the last interval as OpenSTA does.
+proc kopje::arcs::interpolate {index_1 index_2 values x y} {
+    if {[llength $values] != [llength $index_1]} {
+        error "interpolate: [llength $values] rows for [llength $index_1] index_1 points"
+    }
+    foreach row $values {
+        if {[llength $row] != [llength $index_2]} {
+            error "interpolate: a row of [llength $row] values for [llength $index_2] index_2 points"
+        }
+    }
+    lassign [bracket $index_1 $x] i fx
+    lassign [bracket $index_2 $y] j fy
+    set v00 [lindex $values $i $j]
+    set v01 [lindex $values $i [expr {$j + 1}]]
+    set v10 [lindex $values [expr {$i + 1}] $j]
+    set v11 [lindex $values [expr {$i + 1}] [expr {$j + 1}]]
+    return [expr {(1 - $fx) * (1 - $fy) * $v00 + (1 - $fx) * $fy * $v01
+        + $fx * (1 - $fy) * $v10 + $fx * $fy * $v11}]
+}
+
+# interval of an index holding X, and the fraction along it
+proc kopje::arcs::bracket {index x} {
+    set count [llength $index]
+    if {$count < 2} {
+        error "interpolate: an index needs two or more points"
+    }
+    for {set k 1} {$k < $count} {incr k} {
+        if {[lindex $index $k] <= [lindex $index [expr {$k - 1}]]} {
+            error "interpolate: index is not increasing: $index"
+        }
+    }
+    set i 0
+    while {$i < $count - 2 && $x > [lindex $index [expr {$i + 1}]]} {
+        incr i
+    }
+    set low [lindex $index $i]
+    set high [lindex $index [expr {$i + 1}]]
+    return [list $i [expr {($x - $low) / double($high - $low)}]]
+}
+
+# charge over swing
+
+# Capacitance of a pin from a ramp up and the same ramp down. The static
+# current adds the same charge to both ramps, so the difference of the two
+# charges is twice the swing's charge.
+proc kopje::arcs::charge_capacitance {times currents up down swing} {
+    if {$swing <= 0} {
+        error "charge_capacitance: swing must be positive, not $swing"
+    }
+    set charge_up [integral $times $currents {*}$up]
+    set charge_down [integral $times $currents {*}$down]
+    return [expr {($charge_up - $charge_down) / (2.0 * $swing)}]
+}
+
+# trapezoidal integral of a sampled waveform between two times
+proc kopje::arcs::integral {times values from to} {
+    if {$from < [lindex $times 0] || $to > [lindex $times end] || $to <= $from} {
+        error "integral: \[$from, $to\] does not lie inside the waveform"
+    }
+    set total 0.0
+    set previous_time $from
+    set previous_value [value_at $times $values $from]
+    foreach time $times value $values {
+        if {$time <= $from} continue
+        if {$time >= $to} break
+        set total [expr {$total + 0.5 * ($value + $previous_value) * ($time - $previous_time)}]
+        set previous_time $time
+        set previous_value $value
+    }
+    set last [value_at $times $values $to]
+    return [expr {$total + 0.5 * ($last + $previous_value) * ($to - $previous_time)}]
+}
+
+# deck parts shared by every arc and pin run
+
+# Sources for the supply nodes of a pad at a corner. Each node takes the
+# corner's voltage of the ports on it, which must all agree.
+proc kopje::arcs::supply_sources {pad corner} {
+    set voltages [dict create]
+    set map [dict get $corner supplies]
+    dict for {port node} [dict get $pad supplies] {
+        if {$node eq "0"} continue
+        if {![dict exists $map $port]} {
+            error "corner [dict get $corner name] gives no voltage for supply $port"
+        }
+        set volts [dict get $map $port]
+        if {[dict exists $voltages $node] && abs([dict get $voltages $node] - $volts) > 1e-9} {
+            error "corner [dict get $corner name] puts node $node at both\
+                [dict get $voltages $node] V and $volts V"
+        }
+        dict set voltages $node $volts
+    }
+    set lines {}
+    dict for {node volts} $voltages {
+        lappend lines "v$node $node 0 [format %.6g $volts]"
+    }
+    return [list [join $lines \n] $voltages]
+}
+
+proc kopje::arcs::pwl {points} {
+    set words {}
+    foreach {time value} $points {
+        lappend words [format %.6g $time] [format %.6g $value]
+    }
+    return [join $words]
+}
+
+# the header fields common to both templates
+proc kopje::arcs::common_fields {pad corner netlist title} {
+    return [dict create TITLE $title \
+        MODELS [kopje::kit::path combined] \
+        PROCESS [dict get $corner process] \
+        NETLIST $netlist \
+        TEMP [dict get $corner temp]]
+}
+
+# pin capacitance
+
+# One deck measures every listed input pin and the pad. Each run ramps one
+# pin up and down while the others rest; the pad rests on a source so that
+# a driver enabled by a resting pin has a defined load.
+proc kopje::arcs::pin_capacitance_deck {pad corner netlist ports model pins rest ramp} {
+    lassign [supply_sources $pad $corner] supplies voltages
+    set pad_pin [dict get $pad pad]
+    set signals [dict create]
+    set side {}
+    set runs {}
+    set tables {}
+    set plan {}
+    set all_pins [concat $pins [list $pad_pin]]
+    foreach pin $all_pins {
+        dict set signals $pin [kopje::deck::node $pin]
+    }
+    foreach {port node} $rest {
+        if {$port in $all_pins} continue
+        dict set signals $port $node
+    }
+    set instance [kopje::deck::instance $pad $ports $signals $model]
+
+    set start 1e-9
+    set stop [expr {$start + 2 * $ramp + 2e-9}]
+    foreach pin $all_pins {
+        set node [kopje::deck::node $pin]
+        set swing [dict get $voltages [dict get $rest $pin swing]]
+        set level [dict get $rest $pin level]
+        set low [expr {$level * $swing}]
+        lappend side "v$node $node 0 pwl([pwl [list 0 $low 1 $low]])"
+    }
+    set index 0
+    foreach pin $all_pins {
+        set node [kopje::deck::node $pin]
+        set swing [dict get $voltages [dict get $rest $pin swing]]
+        set level [dict get $rest $pin level]
+        set resting [expr {$level * $swing}]
+        set up [list $start [expr {$start + $ramp}]]
+        set down [list [expr {$start + $ramp}] [expr {$start + 2 * $ramp}]]
+        set wave [list 0 0 $start 0 [expr {$start + $ramp}] $swing \
+            [expr {$start + 2 * $ramp}] 0 1 0]
+        set table cap_[incr index]
+        lappend tables "* table $table tran stop=[format %.6g $stop]"
+        lappend runs "alter @v$node\[pwl\] = \[ [pwl $wave] \]"
+        lappend runs "tran [format %.6g [expr {$ramp / 200.0}]] [format %.6g $stop]"
+        lappend runs "wrdata $table.txt v($node) i(v$node)"
+        lappend runs "alter @v$node\[pwl\] = \[ [pwl [list 0 $resting 1 $resting]] \]"
+        lappend runs "destroy all"
+        dict set plan $table [dict create pin $pin node $node up $up down $down swing $swing]
+    }
+
+    set values [common_fields $pad $corner $netlist \
+        "[dict get $pad name] pin capacitance, [dict get $corner name]"]
+    dict set values SUPPLIES $supplies
+    dict set values INSTANCE $instance
+    dict set values SIDE [join $side \n]
+    dict set values TABLES [join $tables \n]
+    dict set values RUNS [join $runs \n]
+    return [list [kopje::deck::render [kopje::deck::template pincap] $values pincap] $plan]
+}
+
+proc kopje::arcs::pin_capacitances {result plan} {
+    set capacitances [dict create]
+    dict for {table entry} $plan {
+        set data [kopje::spiceout::read_table [dict get $result tables $table]]
+        set times [kopje::spiceout::column $data time]
+        set currents [kopje::spiceout::column $data "i(v[dict get $entry node])"]
+        # ngspice gives a source's current flowing into its + node, so the
+        # charge into the pin is the negative
+        set into {}
+        foreach current $currents {
+            lappend into [expr {-$current}]
+        }
+        dict set capacitances [dict get $entry pin] [charge_capacitance $times $into \
+            [dict get $entry up] [dict get $entry down] [dict get $entry swing]]
+    }
+    return $capacitances
+}
+
+# delay tables
+
+# One deck for each load point, one run for each slew, a rising and then a
+# falling edge in every run. The load outside the pad is the index less
+# the pad pin's own capacitance, because OpenSTA adds that capacitance to
+# the net of a bidirect pin and looks the table up at the total.
+proc kopje::arcs::arc_deck {pad corner netlist ports model arc header grid total pin_capacitance window} {
+    lassign [supply_sources $pad $corner] supplies voltages
+    lassign $arc related pin
+    set related_node [kopje::deck::node $related]
+    set pin_node [kopje::deck::node $pin]
+    set signals [dict create $related $related_node $pin $pin_node]
+    set side {}
+    foreach {port level} [dict get $grid side] {
+        set node [kopje::deck::node $port]
+        dict set signals $port $node
+        lappend side "v$node $node 0 [format %.6g [expr {$level * [dict get $voltages [dict get $grid input_supply]]}]]"
+    }
+    foreach {port node} [dict get $grid fixed] {
+        dict set signals $port $node
+    }
+    set instance [kopje::deck::instance $pad $ports $signals $model]
+    set swing [dict get $voltages [dict get $grid input_supply]]
+
+    set external [expr {$total - $pin_capacitance}]
+    if {$external <= 0} {
+        error "load index [format %.4g $total] F does not exceed the pin's own\
+            capacitance [format %.4g $pin_capacitance] F"
+    }
+
+    set start 2e-9
+    set stop [expr {$start + 2 * $window}]
+    set tables {}
+    set runs {}
+    set plan {}
+    set index 0
+    set first ""
+    foreach slew [dict get $grid index_1] {
+        set rise [expr {[ramp_time $slew $header rise] * [dict get $header scale time]}]
+        set fall [expr {[ramp_time $slew $header fall] * [dict get $header scale time]}]
+        set back [expr {$start + $window}]
+        set wave [list 0 0 $start 0 [expr {$start + $rise}] $swing \
+            $back $swing [expr {$back + $fall}] 0 [expr {$stop + 1e-9}] 0]
+        set table arc_[incr index]
+        lappend tables "* table $table tran stop=[format %.6g $stop]"
+        if {$first eq ""} {
+            set first [pwl $wave]
+        } else {
+            lappend runs "alter @vstim\[pwl\] = \[ [pwl $wave] \]"
+        }
+        set step [expr {min($rise, $fall) / 4.0}]
+        lappend runs "tran [format %.6g $step] [format %.6g $stop] 0 [format %.6g [expr {$window / 400.0}]]"
+        lappend runs "wrdata $table.txt v($related_node) v($pin_node)"
+        lappend runs "destroy all"
+        dict set plan $table [dict create slew $slew total $total rise_start $start \
+            fall_start $back stop $stop]
+    }
+
+    set values [common_fields $pad $corner $netlist \
+        "[dict get $pad name] $related to $pin, [dict get $corner name], load [format %.4g $total] F"]
+    dict set values SUPPLIES $supplies
+    dict set values INSTANCE $instance
+    dict set values RELATED $related_node
+    dict set values RAMP_0 $first
+    dict set values SIDE [join $side \n]
+    dict set values PIN $pin_node
+    dict set values CLOAD_0 [format %.6g $external]
+    dict set values TABLES [join $tables \n]
+    dict set values RUNS [join $runs \n]
+    return [list [kopje::deck::render [kopje::deck::template arc] $values arc] $plan \
+        [dict create input $swing output [dict get $voltages [dict get $grid output_supply]]]]
+}
+
+# Measure the runs of one arc deck: a rising and a falling edge per slew.
+proc kopje::arcs::arc_points {result plan swings header arc settle} {
+    lassign $arc related pin
+    set related_node [kopje::deck::node $related]
+    set pin_node [kopje::deck::node $pin]
+    set points {}
+    dict for {table entry} $plan {
+        set data [kopje::spiceout::read_table [dict get $result tables $table]]
+        set times [kopje::spiceout::column $data time]
+        set input [kopje::spiceout::column $data "v($related_node)"]
+        set output [kopje::spiceout::column $data "v($pin_node)"]
+        set base [dict create input_swing [list 0 [dict get $swings input]] \
+            output_swing [list 0 [dict get $swings output]] settle $settle]
+        set rise [measure_edge $times $input $output [dict merge $base [dict create \
+            input_direction rise output_direction rise \
+            window_start [expr {[dict get $entry rise_start] * 0.5}] \
+            window_end [dict get $entry fall_start]]] $header]
+        set fall [measure_edge $times $input $output [dict merge $base [dict create \
+            input_direction fall output_direction fall \
+            window_start [dict get $entry fall_start] \
+            window_end [dict get $entry stop]]] $header]
+        lappend points [dict create slew [dict get $entry slew] total [dict get $entry total] \
+            rise $rise fall $fall]
+    }
+    return $points
+}

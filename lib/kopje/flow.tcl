@@ -1,0 +1,401 @@
+# Stages of a run, from pad description to written views
+package require Tcl 8.6
+package require kopje::pad
+package require kopje::kit
+package require kopje::netlist
+package require kopje::corners
+package require kopje::deck
+package require kopje::pool
+package require kopje::spiceout
+package require kopje::arcs
+package require kopje::liberty
+package provide kopje::flow 0.1
+
+namespace eval kopje::flow {
+    variable project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+
+    # Liberty grids. The CI sample stops at 20 pF because signoff's arcs
+    # rerun settles each vector for several delays at the heaviest load.
+    # index_2 is the total net load, the pad's own capacitance included.
+    variable grids {
+        ci {index_1 {0.1 0.5 1.5} index_2 {1 5 20}}
+    }
+
+    # Window of one edge: long enough for the pad to settle at the load.
+    variable window_base 20e-9
+    variable window_per_farad 4e3
+    variable window_doublings 2
+    variable settle 0.01
+}
+
+proc kopje::flow::build {args} {
+    variable project
+    return [file join $project build {*}$args]
+}
+
+proc kopje::flow::log {text} {
+    puts "kopje: $text"
+    flush stdout
+}
+
+# netlist preparation
+proc kopje::flow::netlist {pad} {
+    set path [build netlist [dict get $pad name].spice]
+    set summary [kopje::netlist::prepare [kopje::kit::path io_spice] [dict get $pad subckt] $path]
+    log "prepared $path ([dict get $summary subckts] subcircuits,\
+        [dict size [dict get $summary substitutions]] substitution rules applied)"
+    return $path
+}
+
+proc kopje::flow::ports {pad netlist} {
+    set subckts [kopje::netlist::read_kit $netlist]
+    set top [string tolower [dict get $pad subckt]]
+    if {![dict exists $subckts $top]} {
+        error "prepared netlist $netlist lacks [dict get $pad subckt]"
+    }
+    return [dict get $subckts $top ports]
+}
+
+# corner table
+proc kopje::flow::corners {pad} {
+    set stem [dict get $pad liberty]
+    set shipped [kopje::corners::shipped $stem]
+    set product [kopje::corners::product $stem]
+    set path [build corners.tcl]
+    kopje::corners::write $path [concat $product $shipped]
+    set skipped {}
+    foreach corner $shipped {
+        if {![dict get $corner simulated]} {
+            lappend skipped [dict get $corner name]
+        }
+    }
+    log "wrote $path: [llength $product] product corners, [llength $shipped] shipped,\
+        not simulated: [join $skipped {, }]"
+    return [dict create shipped $shipped product $product]
+}
+
+# One Liberty view of a pad at a shipped corner for one drive model.
+proc kopje::flow::liberty {pad corner_name model grid_name} {
+    variable grids
+    variable window_base
+    variable window_per_farad
+    variable window_doublings
+    variable settle
+
+    if {![dict exists $grids $grid_name]} {
+        error "unknown grid $grid_name (known: [dict keys $grids])"
+    }
+    set grid [dict get $grids $grid_name]
+    if {![dict exists [dict get $pad models] $model]} {
+        error "pad [dict get $pad name] has no model $model"
+    }
+    set name [dict get $pad name]
+    set stem [dict get $pad liberty]
+    set corner [kopje::corners::find [dict get [corners $pad] shipped] $corner_name]
+    if {![dict get $corner simulated]} {
+        error "corner $corner_name is not simulated: [dict get $corner reason]"
+    }
+    set header [kopje::corners::header [kopje::kit::path io_lib [dict get $corner file]]]
+    set netlist [netlist $pad]
+    set ports [ports $pad $netlist]
+    kopje::pool::init -root [build]
+    set levels [kopje::pad::mode_levels $pad $model]
+    set rails [dict get $pad rails]
+    set pad_pin [dict get $pad pad]
+
+    # pin capacitance, every listed input and the pad with its driver off
+    set inputs [concat {OUT OE_N} [dict keys $levels]]
+    set rest [dict create]
+    foreach pin $inputs {
+        set level 0
+        if {[dict exists $levels $pin]} {
+            set level [dict get $levels $pin]
+        }
+        if {$pin eq "OE_N"} {
+            set level 1
+        }
+        dict set rest $pin [dict create level $level swing [rail_node $pad $pin]]
+    }
+    dict set rest $pad_pin [dict create level 0 swing [rail_node $pad $pad_pin]]
+    dict set rest INP_DIS 0
+    dict set rest IN in
+    lassign [kopje::arcs::pin_capacitance_deck $pad $corner $netlist $ports "" \
+        $inputs $rest 10e-9] deck plan
+    set result [kopje::pool::run $deck -temp [dict get $corner temp] \
+        -label "$name pin capacitance $corner_name"]
+    set farads [kopje::arcs::pin_capacitances $result $plan]
+    set runs [list [list "pin capacitance" $result]]
+    set unit [dict get $header scale capacitance]
+    dict for {pin value} $farads {
+        log "pin capacitance $pin [format %.4f [expr {$value / 1e-15}]] fF"
+    }
+
+    # OUT to PAD tables, one deck a load point
+    set arc [list OUT $pad_pin]
+    set arc_grid [dict create index_1 [dict get $grid index_1] side {OE_N 0} \
+        fixed {INP_DIS 0 IN in} input_supply [rail_node $pad OUT] \
+        output_supply [rail_node $pad $pad_pin]]
+    set pad_capacitance [expr {[dict get $farads $pad_pin] / $unit}]
+    set pending [dict create]
+    foreach total [dict get $grid index_2] {
+        dict set pending $total 0
+    }
+    set points {}
+    while {[dict size $pending]} {
+        set jobs {}
+        dict for {total doublings} $pending {
+            set window [expr {($window_base + $window_per_farad * $total * $unit) * 2 ** $doublings}]
+            lassign [kopje::arcs::arc_deck $pad $corner $netlist $ports $model $arc $header \
+                $arc_grid [expr {$total * $unit}] [dict get $farads $pad_pin] $window] \
+                deck plan swings
+            set id [kopje::pool::submit $deck -temp [dict get $corner temp] \
+                -label "$name OUT->$pad_pin $corner_name load $total"]
+            lappend jobs $id $total $plan $swings $doublings
+        }
+        kopje::pool::wait
+        set pending [dict create]
+        foreach {id total plan swings doublings} $jobs {
+            set result [kopje::pool::result $id]
+            if {[dict get $result status] ne "ok"} {
+                error [dict get $result message]
+            }
+            lappend runs [list "OUT->$pad_pin load $total" $result]
+            if {[catch {kopje::arcs::arc_points $result $plan $swings $header $arc $settle} measured]} {
+                if {[string match "*not settled*" $measured] && $doublings < $window_doublings} {
+                    log "load $total: $measured; doubling the window"
+                    dict set pending $total [expr {$doublings + 1}]
+                    continue
+                }
+                error "OUT->$pad_pin at load $total: $measured"
+            }
+            lappend points {*}$measured
+        }
+    }
+
+    # tables in library units, rows by slew and columns by load
+    set time [dict get $header scale time]
+    set tables [dict create]
+    foreach slew [dict get $grid index_1] {
+        foreach table {cell_rise rise_transition cell_fall fall_transition} {
+            set row($table) {}
+        }
+        foreach total [dict get $grid index_2] {
+            set point ""
+            foreach candidate $points {
+                if {[dict get $candidate slew] == $slew && [dict get $candidate total] == $total} {
+                    set point $candidate
+                }
+            }
+            if {$point eq ""} {
+                error "no measured point at slew $slew, load $total"
+            }
+            lappend row(cell_rise) [expr {[dict get $point rise delay] / $time}]
+            lappend row(rise_transition) [expr {[dict get $point rise transition] / $time}]
+            lappend row(cell_fall) [expr {[dict get $point fall delay] / $time}]
+            lappend row(fall_transition) [expr {[dict get $point fall transition] / $time}]
+        }
+        foreach table {cell_rise rise_transition cell_fall fall_transition} {
+            dict lappend tables $table $row($table)
+        }
+    }
+
+    # the cell
+    lassign [kopje::liberty::when [concat {OE_N 0} $levels]] when sdf_cond
+    set template [format "kopje_delay_%dx%d" [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]]
+    set timing [dict merge [dict create related_pin OUT timing_type combinational \
+        timing_sense positive_unate when $when sdf_cond $sdf_cond template $template \
+        index_1 [dict get $grid index_1] index_2 [dict get $grid index_2]] $tables]
+    set pins {}
+    set buses {}
+    set bus_bits [dict create]
+    foreach pin [lsort [dict keys $farads]] {
+        if {$pin eq $pad_pin} continue
+        set capacitance [expr {[dict get $farads $pin] / $unit}]
+        if {[regexp {^(\w+)\[(\d+)\]$} $pin -> bus bit]} {
+            dict lappend bus_bits $bus $bit $capacitance
+            continue
+        }
+        lappend pins [dict create name $pin direction input capacitance $capacitance \
+            rails [pin_rails $pad $pin]]
+    }
+    dict for {bus bits} $bus_bits {
+        set type "[dict get $pad subckt]_[string tolower $bus]_bus"
+        dict set buses $type [expr {[llength $bits] / 2}]
+        set sorted {}
+        foreach {bit capacitance} $bits {
+            lappend sorted [list $bit $capacitance]
+        }
+        set ordered {}
+        foreach pair [lsort -integer -decreasing -index 0 $sorted] {
+            lappend ordered {*}$pair
+        }
+        lappend pins [dict create name $bus bus $type direction input \
+            bits $ordered rails [pin_rails $pad $bus]]
+    }
+    lappend pins [dict create name $pad_pin direction inout capacitance $pad_capacitance \
+        function OUT three_state OE_N is_pad 1 rails [pin_rails $pad $pad_pin] \
+        timing [list $timing]]
+
+    set pg_pins {}
+    dict for {supply node} [dict get $pad supplies] {
+        lappend pg_pins $supply [expr {$node eq "0" ? "primary_ground" : "primary_power"}]
+    }
+    set library_name "${stem}_$corner_name"
+    set view [dict create library $library_name header $header corner $corner \
+        generator "generated by kopje-io (bin/kopje liberty $name $corner_name $model), from ngspice runs; do not edit" \
+        templates [dict create $template [dict create variable_1 input_net_transition \
+            variable_2 total_output_net_capacitance index_1 [dict get $grid index_1] \
+            index_2 [dict get $grid index_2]]] \
+        buses $buses \
+        cell [dict create name [dict get $pad subckt] \
+            area [kopje::kit::lef_area [kopje::kit::path io_lef] [dict get $pad subckt]] \
+            pg_pins $pg_pins pins $pins]]
+    set path [build views $name liberty $library_name.lib]
+    kopje::liberty::write $path $view
+    log "wrote $path"
+    report $pad $corner $model $farads $points $runs $grid
+    return $path
+}
+
+proc kopje::flow::rail_node {pad pin} {
+    set power [lindex [pin_rails $pad $pin] 0]
+    return [dict get $pad supplies $power]
+}
+
+proc kopje::flow::pin_rails {pad pin} {
+    set rails [dict get $pad rails]
+    if {[dict exists $rails $pin]} {
+        return [dict get $rails $pin]
+    }
+    if {[regexp {^(\w+)\[\d+\]$} $pin -> bus] && [dict exists $rails $bus]} {
+        return [dict get $rails $bus]
+    }
+    error "pad [dict get $pad name] gives no rails for $pin"
+}
+
+# A short report of what was run: each deck with its key and method, and
+# every measured figure.
+proc kopje::flow::report {pad corner model farads points runs grid} {
+    set name [dict get $pad name]
+    set lines {}
+    lappend lines "# $name Liberty characterisation, [dict get $corner name], model $model"
+    lappend lines "# generated by kopje-io (lib/kopje/flow.tcl)"
+    lappend lines ""
+    lappend lines "## runs"
+    foreach run $runs {
+        lassign $run what result
+        lappend lines [format "%-28s key %s  methods %s  %s" $what \
+            [string range [dict get $result key] 0 15] [join [dict get $result methods] ,] \
+            [expr {[dict get $result cached] ? "cached" : "ran"}]]
+    }
+    lappend lines ""
+    lappend lines "## pin capacitance (fF, charge over swing)"
+    dict for {pin value} $farads {
+        lappend lines [format "%-8s %.3f" $pin [expr {$value / 1e-15}]]
+    }
+    lappend lines ""
+    lappend lines "## OUT to PAD (ns; load is the total net load in pF)"
+    lappend lines [format "%-6s %-6s %9s %9s %9s %9s" slew load cell_rise rise_tr cell_fall fall_tr]
+    foreach point $points {
+        lappend lines [format "%-6s %-6s %9.4f %9.4f %9.4f %9.4f" [dict get $point slew] \
+            [dict get $point total] [expr {[dict get $point rise delay] / 1e-9}] \
+            [expr {[dict get $point rise transition] / 1e-9}] \
+            [expr {[dict get $point fall delay] / 1e-9}] \
+            [expr {[dict get $point fall transition] / 1e-9}]]
+    }
+    set path [build reports $name liberty_[dict get $corner name].txt]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    log "wrote $path"
+}
+
+# The main job on a pad: its prepared netlist, corner table and the CI
+# sample's Liberty view.
+proc kopje::flow::views {pad} {
+    corners $pad
+    liberty $pad ss_ss_100C_1v60_1v65 strong_fast ci
+}
+
+# OpenSTA lookup against ngspice at a board load and slew between the grid
+# points. OpenSTA adds PAD's written capacitance to the board load, so
+# ngspice gets the board load alone outside the pad; a table built on any
+# other load convention misses here. The bound is the arcs bound.
+variable kopje::flow::lookup_board 2
+variable kopje::flow::lookup_slew 0.3
+variable kopje::flow::lookup_percent 5.0
+variable kopje::flow::lookup_picoseconds 2.0
+
+proc kopje::flow::lookup_check {pad corner_name model} {
+    variable lookup_board
+    variable lookup_slew
+    variable lookup_percent
+    variable lookup_picoseconds
+    variable settle
+    variable window_base
+    variable window_per_farad
+    package require kopje::sta
+
+    set name [dict get $pad name]
+    set stem [dict get $pad liberty]
+    set pad_pin [dict get $pad pad]
+    set corner [kopje::corners::find [kopje::corners::shipped $stem] $corner_name]
+    set header [kopje::corners::header [kopje::kit::path io_lib [dict get $corner file]]]
+    set liberty [build views $name liberty ${stem}_$corner_name.lib]
+    set sta [kopje::sta::dcalc $liberty [dict get $pad subckt] OUT $pad_pin \
+        $lookup_slew $lookup_board [build sta $name lookup]]
+
+    # the pad's written capacitance, as OpenSTA added it
+    set unit [dict get $header scale capacitance]
+    set time [dict get $header scale time]
+    set total [dict get $sta rise load]
+    set written [expr {($total - $lookup_board) * $unit}]
+
+    set netlist [build netlist $name.spice]
+    if {![file readable $netlist]} {
+        error "prepared netlist $netlist not found; run kopje views $name first"
+    }
+    set ports [ports $pad $netlist]
+    kopje::pool::init -root [build]
+    set grid [dict create index_1 [list $lookup_slew] side {OE_N 0} \
+        fixed {INP_DIS 0 IN in} input_supply [rail_node $pad OUT] \
+        output_supply [rail_node $pad $pad_pin]]
+    set window [expr {$window_base + $window_per_farad * $total * $unit}]
+    lassign [kopje::arcs::arc_deck $pad $corner $netlist $ports $model [list OUT $pad_pin] \
+        $header $grid [expr {$total * $unit}] $written $window] deck plan swings
+    set result [kopje::pool::run $deck -temp [dict get $corner temp] \
+        -label "$name lookup check $corner_name board $lookup_board"]
+    set point [lindex [kopje::arcs::arc_points $result $plan $swings $header \
+        [list OUT $pad_pin] $settle] 0]
+
+    set misses 0
+    set lines {}
+    lappend lines [format "%-16s %10s %10s %8s" "$corner_name" OpenSTA ngspice error]
+    foreach edge {rise fall} {
+        foreach {figure spice_name} {delay delay slew transition} {
+            set table [expr {[dict get $sta $edge $figure] * $time}]
+            set spice [dict get $point $edge $spice_name]
+            set error [expr {$table - $spice}]
+            set allowed [expr {max($lookup_percent / 100.0 * abs($spice), $lookup_picoseconds * 1e-12)}]
+            set verdict [expr {abs($error) <= $allowed ? "pass" : "MISS"}]
+            if {$verdict eq "MISS"} {
+                incr misses
+            }
+            lappend lines [format "%-16s %8.4f ns %8.4f ns %+7.2f%% %s" "$figure $edge" \
+                [expr {$table / 1e-9}] [expr {$spice / 1e-9}] [expr {100.0 * $error / $spice}] $verdict]
+        }
+    }
+    lappend lines "board load $lookup_board pF, OUT transition $lookup_slew ns, OpenSTA total load $total pF"
+    set report [join $lines \n]
+    set path [build reports $name lookup_$corner_name.txt]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $report
+    close $channel
+    puts $report
+    if {$misses} {
+        error "lookup check: $misses of 4 figures miss the bound of $lookup_percent% or $lookup_picoseconds ps"
+    }
+    return $report
+}

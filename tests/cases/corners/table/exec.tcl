@@ -1,0 +1,3 @@
+# corner table that runs a program
+exec touch escaped
+set corners {}

@@ -1,0 +1,2 @@
+# corner table that sets another variable
+set corner_list {}

@@ -1,0 +1,2 @@
+* first level: selects the low section of b.lib
+.lib b.lib low

@@ -1,0 +1,2 @@
+* third level: the value the divider reads
+.param rlow=1k

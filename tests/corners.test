@@ -1,0 +1,359 @@
+# kopje::corners
+package require tcltest 2.5
+namespace import tcltest::*
+package require kopje::corners
+package require kopje::kit
+
+set cases [file join [file dirname [file normalize [info script]]] cases corners]
+set stem sky130_fd_io__top_gpiov2
+set scratch [file join [tcltest::configure -tmpdir] corners]
+
+proc values {corner} {
+    list [dict get $corner process] [format %g [dict get $corner temp]] \
+        [format %.2f [dict get $corner vccd]] [format %.2f [dict get $corner vddio]]
+}
+
+proc same_supplies {a b} {
+    if {[lsort [dict keys $a]] ne [lsort [dict keys $b]]} {
+        return 0
+    }
+    dict for {supply volts} $a {
+        if {abs($volts - [dict get $b $supply]) > 1e-9} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# a copy of one of our Liberty files with some text replaced
+proc variant {source folder name map} {
+    set channel [open [file join $::cases $source] r]
+    set text [read $channel]
+    close $channel
+    set changed [string map $map $text]
+    if {$changed eq $text} {
+        error "the variant $name changes nothing"
+    }
+    set folder [file join $::scratch $folder]
+    file mkdir $folder
+    set path [file join $folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $changed
+    close $channel
+    return $path
+}
+
+# a folder that links to some of the kit's gpiov2 files under the stem padx
+proc kit_links {folder names} {
+    set folder [file join $::scratch $folder]
+    file delete -force $folder
+    file mkdir $folder
+    foreach name $names {
+        file link -symbolic [file join $folder padx_$name.lib] \
+            [kopje::kit::path io_lib ${::stem}_$name.lib]
+    }
+    return $folder
+}
+
+# library header
+
+test corners-header-1 {the kit's ss_ss_100C_1v60_1v65 header} -body {
+    set header [kopje::corners::header [kopje::kit::path io_lib ${stem}_ss_ss_100C_1v60_1v65.lib]]
+    set result {}
+    foreach name {input_threshold_pct_rise input_threshold_pct_fall
+                  output_threshold_pct_rise output_threshold_pct_fall
+                  slew_lower_threshold_pct_rise slew_lower_threshold_pct_fall
+                  slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+                  slew_derate_from_library} {
+        lappend result [format %g [dict get $header $name]]
+    }
+    lappend result [dict get $header time_unit] [dict get $header capacitive_load_unit]
+} -result {50 50 50 50 20 20 80 80 1 1ns {1 pf}}
+
+test corners-header-2 {three-state conventions and operating point of the kit file} -body {
+    set header [kopje::corners::header [kopje::kit::path io_lib ${stem}_ss_ss_100C_1v60_1v65.lib]]
+    list [format %g [dict get $header three_state_pullup_res]] \
+        [format %g [dict get $header three_state_pulldn_res]] \
+        [format %g [dict get $header zstate_leak_threshold_pct]] \
+        [dict get $header pulling_resistance_unit] \
+        [dict get $header operating_conditions name] \
+        [format %g [dict get $header operating_conditions temperature]] \
+        [format %g [dict get $header voltage_map VDDIO]]
+} -result {1 1 0.1 1kohm ss_ss_1p60v_x_1p65v_100C 100 1.65}
+
+test corners-header-3 {units become SI factors} -body {
+    set header [kopje::corners::header [file join $cases header good.lib]]
+    set result {}
+    foreach name {time voltage current capacitance leakage_power pulling_resistance} {
+        lappend result [format %g [dict get $header scale $name]]
+    }
+    set result
+} -result {1e-09 1 0.001 1e-12 1e-09 1000}
+
+test corners-header-4 {a reformatted header reads the same} -body {
+    set good [kopje::corners::header [file join $cases header good.lib]]
+    set other [kopje::corners::header [file join $cases header reformatted.lib]]
+    set differ {}
+    dict for {name value} $good {
+        if {$name eq "text"} continue
+        set again [dict get $other $name]
+        if {$name in {operating_conditions voltage_map scale}} {
+            dict for {key item} $value {
+                set match [expr {[string is double -strict $item]
+                    ? $item == [dict get $again $key] : $item eq [dict get $again $key]}]
+                if {!$match} {lappend differ $name/$key}
+            }
+        } elseif {[string is double -strict $value]} {
+            if {$value != $again} {lappend differ $name}
+        } elseif {$value ne $again} {
+            lappend differ $name
+        }
+    }
+    set differ
+} -result {}
+
+test corners-header-5 {the header text stops at the first cell} -body {
+    set header [kopje::corners::header [file join $cases header good.lib]]
+    list [string match {*lu_table_template*} [dict get $header text]] \
+        [string match {*padx_cell*} [dict get $header text]]
+} -result {1 0}
+
+test corners-header-6 {a missing threshold fails} -body {
+    kopje::corners::header [file join $cases header missing_threshold.lib]
+} -returnCodes error -match glob -result {*missing_threshold.lib: the library header has no slew_upper_threshold_pct_fall}
+
+test corners-header-7 {a garbled attribute fails} -body {
+    kopje::corners::header [file join $cases header garbled_attribute.lib]
+} -returnCodes error -match glob -result {*garbled_attribute.lib: output_threshold_pct_rise has a garbled value "fifty"*}
+
+test corners-header-8 {an attribute without its semicolon fails} -body {
+    kopje::corners::header [file join $cases header no_semicolon.lib]
+} -returnCodes error -match glob -result {*no_semicolon.lib line 30: attribute nom_voltage has a garbled value*}
+
+test corners-header-9 {a unit of the wrong kind fails} -body {
+    kopje::corners::header [file join $cases header garbled_unit.lib]
+} -returnCodes error -match glob -result {*garbled_unit.lib: time_unit has a garbled value "1pF"*}
+
+test corners-header-10 {a threshold of exactly 100 percent is read} -body {
+    set path [variant header/good.lib limits top.lib \
+        {"input_threshold_pct_rise : 50.000000" "input_threshold_pct_rise : 100.000000"}]
+    format %g [dict get [kopje::corners::header $path] input_threshold_pct_rise]
+} -result 100
+
+test corners-header-11 {a threshold just past 100 percent fails} -body {
+    kopje::corners::header [variant header/good.lib limits over.lib \
+        {"input_threshold_pct_rise : 50.000000" "input_threshold_pct_rise : 100.001"}]
+} -returnCodes error -match glob -result {*input_threshold_pct_rise is 100.001, outside 0 to 100}
+
+test corners-header-12 {a threshold just below 0 percent fails} -body {
+    kopje::corners::header [variant header/good.lib limits under.lib \
+        {"output_threshold_pct_fall : 50.000000" "output_threshold_pct_fall : -0.001"}]
+} -returnCodes error -match glob -result {*output_threshold_pct_fall is -0.001, outside 0 to 100}
+
+test corners-header-13 {a derate just past 1 fails} -body {
+    kopje::corners::header [variant header/good.lib limits derate.lib \
+        {"slew_derate_from_library : 1.000000" "slew_derate_from_library : 1.001"}]
+} -returnCodes error -match glob -result {*slew_derate_from_library is 1.001, outside (0, 1\]}
+
+test corners-header-14 {a derate of 0 fails} -body {
+    kopje::corners::header [variant header/good.lib limits derate_zero.lib \
+        {"slew_derate_from_library : 1.000000" "slew_derate_from_library : 0"}]
+} -returnCodes error -match glob -result {*slew_derate_from_library is 0, outside (0, 1\]}
+
+test corners-header-15 {equal slew thresholds fail} -body {
+    kopje::corners::header [variant header/good.lib limits slew.lib \
+        {"slew_upper_threshold_pct_rise : 80.000000" "slew_upper_threshold_pct_rise : 20.000000"}]
+} -returnCodes error -match glob -result {*slew_lower_threshold_pct_rise (20.000000) is not below slew_upper_threshold_pct_rise (20.000000)}
+
+test corners-header-16 {a file that ends inside the library fails} -body {
+    set cell "\tcell (\"padx_cell\") \{\n\t\t/* the header reader stops at the cell,"
+    append cell " so this comment is never closed\n\t\tarea : 1.0;\n"
+    kopje::corners::header [variant header/good.lib limits cut.lib [list $cell ""]]
+} -returnCodes error -match glob -result {*the file ends inside a group}
+
+test corners-header-17 {every shipped gpiov2 header reads} -body {
+    set failed {}
+    foreach path [glob -directory [kopje::kit::path io_lib] ${stem}_*.lib] {
+        if {[catch {kopje::corners::header $path} message]} {
+            lappend failed $message
+        }
+    }
+    set failed
+} -result {}
+
+# shipped corners
+
+test corners-shipped-1 {ss_ss_100C_1v60_1v65 is simulated at ss, 100 C, 1.60 V and 1.65 V} -body {
+    set corner [kopje::corners::find [kopje::corners::shipped $stem] ss_ss_100C_1v60_1v65]
+    concat [values $corner] [dict get $corner simulated] [dict get $corner file]
+} -result [list ss 100 1.60 1.65 1 ${stem}_ss_ss_100C_1v60_1v65.lib]
+
+test corners-shipped-2 {every mixed corner is listed as not simulated, with its reason} -body {
+    set mixed {}
+    set wrong {}
+    foreach corner [kopje::corners::shipped $stem] {
+        set halves [lrange [split [dict get $corner name] _] 0 1]
+        set is_mixed [expr {[lindex $halves 0] ne [lindex $halves 1]}]
+        if {$is_mixed} {
+            lappend mixed [join $halves _]
+        }
+        if {[dict get $corner simulated] == $is_mixed
+                || ($is_mixed && ![string match {*one process corner*} [dict get $corner reason]])} {
+            lappend wrong [dict get $corner name]
+        }
+    }
+    list [llength $mixed] [lsort -unique $mixed] $wrong
+} -result {10 {ff_ss ss_ff} {}}
+
+test corners-shipped-3 {a suffix stays in the name and is noted} -body {
+    set corner [kopje::corners::find [kopje::corners::shipped $stem] ss_ss_n40C_1v60_1v65_nointpwr]
+    list [values $corner] [dict get $corner suffix] \
+        [string match {*_nointpwr*ss_ss_n40C_1v60_1v65*} [dict get $corner note]]
+} -result {{ss -40 1.60 1.65} nointpwr 1}
+
+test corners-shipped-4 {the kit ships 21 gpiov2 corners} -body {
+    llength [kopje::corners::shipped $stem]
+} -result 21
+
+test corners-shipped-5 {a consistent file of our own} -body {
+    set corners [kopje::corners::shipped padx [file join $cases own]]
+    list [llength $corners] [dict get [lindex $corners 0] name] [values [lindex $corners 0]]
+} -result {1 tt_tt_025C_1v80_1v80 {tt 25 1.80 1.80}}
+
+test corners-shipped-6 {a name that disagrees with operating_conditions fails} -body {
+    kopje::corners::shipped padx [file join $cases mismatch]
+} -returnCodes error -match glob -result {*mismatch/padx_tt_tt_025C_1v80_1v80.lib: the name gives temperature 25 but the file gives 100.000000}
+
+test corners-shipped-7 {a temperature just past the tolerance fails} -body {
+    variant own/padx_tt_tt_025C_1v80_1v80.lib tolerance padx_tt_tt_025C_1v80_1v80.lib \
+        {"temperature : 25.000000;\n\t\tvoltage" "temperature : 25.00001;\n\t\tvoltage"}
+    kopje::corners::shipped padx [file join $scratch tolerance]
+} -returnCodes error -match glob -result {*the name gives temperature 25 but the file gives 25.00001}
+
+test corners-shipped-8 {a temperature within the tolerance is read} -body {
+    variant own/padx_tt_tt_025C_1v80_1v80.lib within padx_tt_tt_025C_1v80_1v80.lib \
+        {"temperature : 25.000000;\n\t\tvoltage" "temperature : 25.0000005;\n\t\tvoltage"}
+    llength [kopje::corners::shipped padx [file join $scratch within]]
+} -result 1
+
+test corners-shipped-9 {a VDDIO that disagrees with the name fails} -body {
+    variant own/padx_tt_tt_025C_1v80_1v80.lib vddio padx_tt_tt_025C_1v80_1v80.lib \
+        {{voltage_map("VDDIO",1.800000)} {voltage_map("VDDIO",1.650000)}}
+    kopje::corners::shipped padx [file join $scratch vddio]
+} -returnCodes error -match glob -result {*the name gives voltage_map VDDIO 1.8 but the file gives 1.650000}
+
+test corners-shipped-10 {a file name not in the kit's form fails} -body {
+    variant own/padx_tt_tt_025C_1v80_1v80.lib badname padx_typical.lib \
+        {padx_tt_tt_025C_1v80_1v80 padx_typical}
+    kopje::corners::shipped padx [file join $scratch badname]
+} -returnCodes error -match glob -result {*padx_typical.lib: the file name does not give a corner*}
+
+test corners-shipped-11 {a stem with no files fails} -body {
+    kopje::corners::shipped padz [file join $cases own]
+} -returnCodes error -match glob -result {no Liberty files padz_*.lib in *}
+
+# product corners
+
+test corners-product-1 {the families and their corners} -body {
+    set result {}
+    foreach corner [kopje::corners::product $stem] {
+        lappend result [dict get $corner family] [dict get $corner column] [dict get $corner name]
+    }
+    set result
+} -result {1v8 typ tt_tt_025C_1v80_1v80 1v8 min ss_ss_100C_1v60_1v65 1v8 max ff_ff_n40C_1v95_1v95 3v3 typ tt_tt_025C_1v80_3v30 3v3 min ss_ss_100C_1v60_3v00 3v3 max ff_ff_n40C_1v95_3v60}
+
+test corners-product-2 {the 1v8 min equals the shipped ss_ss_100C_1v60_1v65} -body {
+    set product [kopje::corners::find [kopje::corners::product $stem] ss_ss_100C_1v60_1v65]
+    set shipped [kopje::corners::find [kopje::corners::shipped $stem] ss_ss_100C_1v60_1v65]
+    list [values $product] [expr {[values $product] eq [values $shipped]}] \
+        [same_supplies [dict get $product supplies] [dict get $shipped supplies]] \
+        [dict get $product source] [dict get $product file]
+} -result [list {ss 100 1.60 1.65} 1 1 ss_ss_100C_1v60_1v65 ${stem}_ss_ss_100C_1v60_1v65.lib]
+
+test corners-product-3 {the 1v8 max takes its supplies from ff_ss_n40C_1v95_1v95} -body {
+    set product [kopje::corners::find [kopje::corners::product $stem] ff_ff_n40C_1v95_1v95]
+    set shipped [kopje::corners::find [kopje::corners::shipped $stem] ff_ss_n40C_1v95_1v95]
+    list [values $product] [dict get $product supplies_from] [dict get $product file] \
+        [same_supplies [dict get $product supplies] [dict get $shipped supplies]]
+} -result {{ff -40 1.95 1.95} ff_ss_n40C_1v95_1v95 {} 1}
+
+test corners-product-4 {corners without a file follow the supply rule} -body {
+    set corners [kopje::corners::product $stem]
+    set result {}
+    foreach name {tt_tt_025C_1v80_1v80 ff_ff_n40C_1v95_3v60} {
+        set corner [kopje::corners::find $corners $name]
+        foreach supply {VDDA VSWITCH VDDIO_Q VCCHIB VSSIO} {
+            lappend result [format %.2f [dict get $corner supplies $supply]]
+        }
+        lappend result [dict get $corner supplies_from]
+    }
+    set result
+} -result {1.80 1.80 1.80 1.80 0.00 rule 3.60 3.60 3.60 1.95 0.00 rule}
+
+test corners-product-5 {a missing supplies file fails} -body {
+    kopje::corners::product padx [kit_links nosupplies \
+        {ss_ss_100C_1v60_1v65 tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00}]
+} -returnCodes error -result {no corner ff_ss_n40C_1v95_1v95; the table holds: ss_ss_100C_1v60_1v65, ss_ss_100C_1v60_3v00, tt_tt_025C_1v80_3v30}
+
+test corners-product-6 {a missing source file fails} -body {
+    kopje::corners::product padx [kit_links nosource \
+        {ss_ss_100C_1v60_1v65 tt_tt_025C_1v80_3v30 ff_ss_n40C_1v95_1v95}]
+} -returnCodes error -match glob -result {no corner ss_ss_100C_1v60_3v00; *}
+
+test corners-product-7 {a shipped file that breaks the supply rule fails} -body {
+    set folder [kit_links rule \
+        {ss_ss_100C_1v60_1v65 tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00 ff_ss_n40C_1v95_1v95}]
+    file copy [file join $cases rule padx_ss_ss_n40C_1v60_1v65.lib] $folder
+    kopje::corners::product padx $folder
+} -returnCodes error -match glob -result {padx_ss_ss_n40C_1v60_1v65.lib: VDDA is 3.300000 V where the supply rule gives 1.65 V}
+
+test corners-product-8 {the kit's own files make the full table} -body {
+    llength [kopje::corners::product padx [kit_links full \
+        {ss_ss_100C_1v60_1v65 tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00 ff_ss_n40C_1v95_1v95}]]
+} -result 6
+
+# corner table file
+
+test corners-find-1 {an unknown corner fails} -body {
+    kopje::corners::find [kopje::corners::shipped padx [file join $cases own]] tt_tt_025C_1v80_3v30
+} -returnCodes error -result {no corner tt_tt_025C_1v80_3v30; the table holds: tt_tt_025C_1v80_1v80}
+
+test corners-table-1 {product and shipped corners write and read back} -body {
+    set path [file join $scratch corners.tcl]
+    kopje::corners::write $path [concat [kopje::corners::product $stem] [kopje::corners::shipped $stem]]
+    set channel [open $path r]
+    set first [gets $channel]
+    close $channel
+    set corners [kopje::corners::read $path]
+    set min [kopje::corners::find $corners ss_ss_100C_1v60_1v65]
+    list [string match {# generated by kopje::corners*} $first] [llength $corners] \
+        [dict get $min family] [dict get $min column] [dict get $min file]
+} -result [list 1 24 1v8 min ${stem}_ss_ss_100C_1v60_1v65.lib]
+
+test corners-table-2 {one name with two operating points fails} -body {
+    set corner [lindex [kopje::corners::shipped padx [file join $cases own]] 0]
+    kopje::corners::write [file join $scratch twice.tcl] [list $corner [dict set corner temp 26]]
+} -returnCodes error -result {corner tt_tt_025C_1v80_1v80 is given twice with different temp}
+
+test corners-table-3 {a garbled table fails} -body {
+    kopje::corners::read [file join $cases table garbled.tcl]
+} -returnCodes error -match glob -result {*garbled.tcl: garbled corner table:*}
+
+test corners-table-4 {a table that does not set corners fails} -body {
+    kopje::corners::read [file join $cases table no_corners.tcl]
+} -returnCodes error -match glob -result {*no_corners.tcl: the file does not set corners}
+
+test corners-table-5 {a corner without supplies fails} -body {
+    kopje::corners::read [file join $cases table missing_key.tcl]
+} -returnCodes error -match glob -result {*missing_key.tcl: corner tt_tt_025C_1v80_1v80 has no supplies}
+
+test corners-table-6 {a table cannot run programs} -body {
+    list [catch {kopje::corners::read [file join $cases table exec.tcl]}] [file exists escaped]
+} -result {1 0}
+
+test corners-table-7 {a missing table fails} -body {
+    kopje::corners::read [file join $scratch none.tcl]
+} -returnCodes error -match glob -result {corner table not found: *none.tcl}
+
+file delete -force $scratch
+cleanupTests
