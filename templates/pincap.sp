@@ -3,7 +3,7 @@
 .include {NETLIST}
 .temp {TEMP}
 .option seed=1
-.option method=gear reltol=1e-4 abstol=1e-14 gminsteps=20 srcsteps=20
+.option method=gear reltol=1e-4 abstol=1e-12 gminsteps=20 srcsteps=20
 
 * supplies, ties and drive mode
 {SUPPLIES}

@@ -9,6 +9,7 @@ lappend auto_path [file join $project lib]
 set scratch [file join $project build tests]
 file mkdir $scratch
 set transcript [file join $scratch tcltest.out]
+file delete $transcript
 configure -testdir $here -tmpdir $scratch -singleproc 1 -outfile $transcript
 if {[info exists env(KOPJE_TESTS)]} {
     configure -file $env(KOPJE_TESTS)
@@ -48,6 +49,9 @@ foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED} $text] {
 }
 set names [lsort -unique $names]
 
+# a file that stops while loading runs none of its cases
+set broken [regexp -all -line {^Test file error:} $text]
+
 set listed 0
 dict for {name reason} $misses {
     if {$name in $names} {
@@ -58,6 +62,6 @@ dict for {name reason} $misses {
         incr failed
     }
 }
-set failed [expr {$failed - $listed}]
+set failed [expr {$failed - $listed + $broken}]
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

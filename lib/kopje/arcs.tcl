@@ -262,9 +262,9 @@ proc kopje::arcs::common_fields {pad corner netlist title} {
 
 # pin capacitance
 
-# One deck measures every listed input pin and the pad. Each run ramps one
-# pin up and down while the others rest; the pad rests on a source so that
-# a driver enabled by a resting pin has a defined load.
+# One deck measures the listed pins, one run each. Each run ramps one pin
+# up and down while the others rest; the pad rests on a source so that a
+# driver enabled by a resting pin has a defined load.
 proc kopje::arcs::pin_capacitance_deck {pad corner netlist ports model pins rest ramp} {
     lassign [supply_sources $pad $corner] supplies voltages
     set pad_pin [dict get $pad pad]
@@ -273,19 +273,26 @@ proc kopje::arcs::pin_capacitance_deck {pad corner netlist ports model pins rest
     set runs {}
     set tables {}
     set plan {}
-    set all_pins [concat $pins [list $pad_pin]]
-    foreach pin $all_pins {
-        dict set signals $pin [kopje::deck::node $pin]
+    # rest entries are either a driven pin {level L swing NODE} or a node
+    set driven {}
+    foreach {port entry} $rest {
+        if {[llength $entry] == 4 && [dict exists $entry level] && [dict exists $entry swing]} {
+            lappend driven $port
+            dict set signals $port [kopje::deck::node $port]
+        } else {
+            dict set signals $port $entry
+        }
     }
-    foreach {port node} $rest {
-        if {$port in $all_pins} continue
-        dict set signals $port $node
+    foreach pin $pins {
+        if {$pin ni $driven} {
+            error "pin $pin has no resting level and supply"
+        }
     }
     set instance [kopje::deck::instance $pad $ports $signals $model]
 
     set start 1e-9
     set stop [expr {$start + 2 * $ramp + 2e-9}]
-    foreach pin $all_pins {
+    foreach pin $driven {
         set node [kopje::deck::node $pin]
         set swing [dict get $voltages [dict get $rest $pin swing]]
         set level [dict get $rest $pin level]
@@ -293,7 +300,7 @@ proc kopje::arcs::pin_capacitance_deck {pad corner netlist ports model pins rest
         lappend side "v$node $node 0 pwl([pwl [list 0 $low 1 $low]])"
     }
     set index 0
-    foreach pin $all_pins {
+    foreach pin $pins {
         set node [kopje::deck::node $pin]
         set swing [dict get $voltages [dict get $rest $pin swing]]
         set level [dict get $rest $pin level]
@@ -313,7 +320,7 @@ proc kopje::arcs::pin_capacitance_deck {pad corner netlist ports model pins rest
     }
 
     set values [common_fields $pad $corner $netlist \
-        "[dict get $pad name] pin capacitance, [dict get $corner name]"]
+        "[dict get $pad name] pin capacitance of [join $pins {, }], [dict get $corner name]"]
     dict set values SUPPLIES $supplies
     dict set values INSTANCE $instance
     dict set values SIDE [join $side \n]
@@ -370,8 +377,10 @@ proc kopje::arcs::arc_deck {pad corner netlist ports model arc header grid total
             capacitance [format %.4g $pin_capacitance] F"
     }
 
+    # whole picoseconds, so that the deck's printed times are the ones measured
+    set window [expr {ceil($window / 1e-12) * 1e-12}]
     set start 2e-9
-    set stop [expr {$start + 2 * $window}]
+    set stop [format %.6g [expr {$start + 2 * $window}]]
     set tables {}
     set runs {}
     set plan {}
@@ -380,7 +389,7 @@ proc kopje::arcs::arc_deck {pad corner netlist ports model arc header grid total
     foreach slew [dict get $grid index_1] {
         set rise [expr {[ramp_time $slew $header rise] * [dict get $header scale time]}]
         set fall [expr {[ramp_time $slew $header fall] * [dict get $header scale time]}]
-        set back [expr {$start + $window}]
+        set back [format %.6g [expr {$start + $window}]]
         set wave [list 0 0 $start 0 [expr {$start + $rise}] $swing \
             $back $swing [expr {$back + $fall}] 0 [expr {$stop + 1e-9}] 0]
         set table arc_[incr index]
@@ -438,4 +447,44 @@ proc kopje::arcs::arc_points {result plan swings header arc settle} {
             rise $rise fall $fall]
     }
     return $points
+}
+
+# comparison with a rerun
+
+# Compare table figures with simulated ones, each within PERCENT of the
+# simulated figure or PICOSECONDS, whichever is larger. FIGURES is a list
+# of {name table simulated} in seconds. Returns the rows, each with its
+# error and verdict, and the worst row (largest error over its bound).
+proc kopje::arcs::compare {figures percent picoseconds} {
+    if {![llength $figures]} {
+        error "compare: no figures to compare"
+    }
+    set rows {}
+    set worst ""
+    set worst_ratio -1
+    foreach figure $figures {
+        if {[llength $figure] != 3} {
+            error "compare: \"$figure\" is not {name table simulated}"
+        }
+        lassign $figure name table simulated
+        foreach value [list $table $simulated] {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                error "compare: $name has the figure \"$value\", not a number"
+            }
+        }
+        if {$simulated <= 0} {
+            error "compare: $name has a simulated figure of $simulated s"
+        }
+        set error [expr {$table - $simulated}]
+        set allowed [expr {max($percent / 100.0 * $simulated, $picoseconds * 1e-12)}]
+        set ratio [expr {abs($error) / $allowed}]
+        set row [dict create name $name table $table simulated $simulated error $error \
+            allowed $allowed verdict [expr {$ratio <= 1.0 ? "pass" : "miss"}]]
+        lappend rows $row
+        if {$ratio > $worst_ratio} {
+            set worst_ratio $ratio
+            set worst $row
+        }
+    }
+    return [dict create rows $rows worst $worst]
 }

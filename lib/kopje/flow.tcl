@@ -26,6 +26,12 @@ namespace eval kopje::flow {
     variable window_per_farad 4e3
     variable window_doublings 2
     variable settle 0.01
+
+    # A load midpoint whose figures depart from the linear lookup by more
+    # than this joins the grid, which keeps signoff's between-points rerun
+    # inside its 5%.
+    variable refine_limit 0.02
+    variable refine_count 8
 }
 
 proc kopje::flow::build {args} {
@@ -77,10 +83,8 @@ proc kopje::flow::corners {pad} {
 # One Liberty view of a pad at a shipped corner for one drive model.
 proc kopje::flow::liberty {pad corner_name model grid_name} {
     variable grids
-    variable window_base
-    variable window_per_farad
-    variable window_doublings
-    variable settle
+    variable refine_limit
+    variable refine_count
 
     if {![dict exists $grids $grid_name]} {
         error "unknown grid $grid_name (known: [dict keys $grids])"
@@ -119,16 +123,23 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
     dict set rest $pad_pin [dict create level 0 swing [rail_node $pad $pad_pin]]
     dict set rest INP_DIS 0
     dict set rest IN in
-    lassign [kopje::arcs::pin_capacitance_deck $pad $corner $netlist $ports "" \
-        $inputs $rest 10e-9] deck plan
-    set result [kopje::pool::run $deck -temp [dict get $corner temp] \
-        -label "$name pin capacitance $corner_name"]
-    set farads [kopje::arcs::pin_capacitances $result $plan]
-    set runs [list [list "pin capacitance" $result]]
-    set unit [dict get $header scale capacitance]
-    dict for {pin value} $farads {
-        log "pin capacitance $pin [format %.4f [expr {$value / 1e-15}]] fF"
+    set capacitance_jobs {}
+    foreach pins [list [list $pad_pin] $inputs] {
+        lassign [kopje::arcs::pin_capacitance_deck $pad $corner $netlist $ports "" \
+            $pins $rest 10e-9] deck plan
+        set id [kopje::pool::submit $deck -temp [dict get $corner temp] \
+            -label "$name pin capacitance [join $pins ,] $corner_name"]
+        lappend capacitance_jobs $id $plan
     }
+
+    # The delay decks need only the pad's capacitance, so they start while
+    # the input pins are still being measured.
+    lassign $capacitance_jobs pad_job pad_plan
+    kopje::pool::wait $pad_job
+    set farads [kopje::arcs::pin_capacitances [ok_result $pad_job] $pad_plan]
+    set runs [list [list "pin capacitance $pad_pin" [kopje::pool::result $pad_job]]]
+    set unit [dict get $header scale capacitance]
+    log "pin capacitance $pad_pin [format %.4f [expr {[dict get $farads $pad_pin] / 1e-15}]] fF"
 
     # OUT to PAD tables, one deck a load point
     set arc [list OUT $pad_pin]
@@ -136,41 +147,60 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
         fixed {INP_DIS 0 IN in} input_supply [rail_node $pad OUT] \
         output_supply [rail_node $pad $pad_pin]]
     set pad_capacitance [expr {[dict get $farads $pad_pin] / $unit}]
-    set pending [dict create]
-    foreach total [dict get $grid index_2] {
-        dict set pending $total 0
-    }
-    set points {}
-    while {[dict size $pending]} {
-        set jobs {}
-        dict for {total doublings} $pending {
-            set window [expr {($window_base + $window_per_farad * $total * $unit) * 2 ** $doublings}]
-            lassign [kopje::arcs::arc_deck $pad $corner $netlist $ports $model $arc $header \
-                $arc_grid [expr {$total * $unit}] [dict get $farads $pad_pin] $window] \
-                deck plan swings
-            set id [kopje::pool::submit $deck -temp [dict get $corner temp] \
-                -label "$name OUT->$pad_pin $corner_name load $total"]
-            lappend jobs $id $total $plan $swings $doublings
+    set context [dict create pad $pad corner $corner netlist $netlist ports $ports model $model \
+        arc $arc header $header grid $arc_grid pin_capacitance [dict get $farads $pad_pin] \
+        label "$name OUT->$pad_pin $corner_name"]
+    lassign [measure_loads $context [dict get $grid index_2]] points new_runs
+    lappend runs {*}$new_runs
+
+    # Refine the load axis: a load midpoint whose simulated figures depart
+    # from the bilinear lookup by more than the refinement limit joins the
+    # grid. The count of added points is limited.
+    set loads [lsort -real [dict get $grid index_2]]
+    set checked {}
+    set added 0
+    while 1 {
+        set candidates {}
+        foreach low [lrange $loads 0 end-1] high [lrange $loads 1 end] {
+            if {[list $low $high] in $checked} continue
+            lappend candidates [format %.4g [expr {($low + $high) / 2.0}]] $low $high
         }
-        kopje::pool::wait
-        set pending [dict create]
-        foreach {id total plan swings doublings} $jobs {
-            set result [kopje::pool::result $id]
-            if {[dict get $result status] ne "ok"} {
-                error [dict get $result message]
-            }
-            lappend runs [list "OUT->$pad_pin load $total" $result]
-            if {[catch {kopje::arcs::arc_points $result $plan $swings $header $arc $settle} measured]} {
-                if {[string match "*not settled*" $measured] && $doublings < $window_doublings} {
-                    log "load $total: $measured; doubling the window"
-                    dict set pending $total [expr {$doublings + 1}]
-                    continue
+        if {![llength $candidates]} break
+        set middles {}
+        foreach {middle low high} $candidates {
+            lappend middles $middle
+        }
+        lassign [measure_loads $context $middles] middle_points new_runs
+        lappend runs {*}$new_runs
+        set refined 0
+        foreach {middle low high} $candidates {
+            set departure [load_departure $points $middle_points $low $high $middle $unit]
+            log [format "load %s between %s and %s: lookup departs by %.2f%%" \
+                $middle $low $high [expr {100 * $departure}]]
+            if {$departure > $refine_limit} {
+                if {[incr added] > $refine_count} {
+                    error "the load axis needs more than $refine_count added points\
+                        to stay within [expr {100 * $refine_limit}]% between points"
                 }
-                error "OUT->$pad_pin at load $total: $measured"
+                lappend loads $middle
+                set refined 1
+                foreach point $middle_points {
+                    if {abs([dict get $point total] - $middle * $unit) <= 1e-9 * $middle * $unit} {
+                        lappend points $point
+                    }
+                }
+            } else {
+                lappend checked [list $low $high]
             }
-            lappend points {*}$measured
         }
+        set loads [lsort -real $loads]
     }
+    dict set grid index_2 $loads
+
+    lassign $capacitance_jobs - - input_job input_plan
+    kopje::pool::wait $input_job
+    set farads [dict merge $farads [kopje::arcs::pin_capacitances [ok_result $input_job] $input_plan]]
+    lappend runs [list "pin capacitance inputs" [kopje::pool::result $input_job]]
 
     # tables in library units, rows by slew and columns by load
     set time [dict get $header scale time]
@@ -182,7 +212,8 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
         foreach total [dict get $grid index_2] {
             set point ""
             foreach candidate $points {
-                if {[dict get $candidate slew] == $slew && [dict get $candidate total] == $total} {
+                if {[dict get $candidate slew] == $slew
+                        && abs([dict get $candidate total] - $total * $unit) <= 1e-9 * $total * $unit} {
                     set point $candidate
                 }
             }
@@ -257,6 +288,93 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
     return $path
 }
 
+# Delay points of one arc at each listed total load, one deck a load, with
+# the window doubled a counted number of times where the pad had not
+# settled.
+proc kopje::flow::measure_loads {context loads} {
+    variable window_base
+    variable window_per_farad
+    variable window_doublings
+    variable settle
+    dict with context {}
+    set unit [dict get $header scale capacitance]
+    set pending [dict create]
+    foreach total $loads {
+        dict set pending $total 0
+    }
+    set points {}
+    set runs {}
+    while {[dict size $pending]} {
+        set jobs {}
+        set ids {}
+        dict for {total doublings} $pending {
+            set window [expr {($window_base + $window_per_farad * $total * $unit) * 2 ** $doublings}]
+            lassign [kopje::arcs::arc_deck $pad $corner $netlist $ports $model $arc $header \
+                $grid [expr {$total * $unit}] $pin_capacitance $window] deck plan swings
+            set id [kopje::pool::submit $deck -temp [dict get $corner temp] -label "$label load $total"]
+            lappend jobs $id $total $plan $swings $doublings
+            lappend ids $id
+        }
+        kopje::pool::wait {*}$ids
+        set pending [dict create]
+        foreach {id total plan swings doublings} $jobs {
+            set result [ok_result $id]
+            lappend runs [list "[join $arc ->] load $total" $result]
+            if {[catch {kopje::arcs::arc_points $result $plan $swings $header $arc $settle} measured]} {
+                if {[string match "*not settled*" $measured] && $doublings < $window_doublings} {
+                    log "load $total: $measured; doubling the window"
+                    dict set pending $total [expr {$doublings + 1}]
+                    continue
+                }
+                error "[join $arc ->] at load $total: $measured"
+            }
+            lappend points {*}$measured
+        }
+    }
+    return [list $points $runs]
+}
+
+# Largest relative departure, over slews and the four tables, of the
+# linear lookup between two loads from the figures simulated between them.
+proc kopje::flow::load_departure {points middle_points low high middle unit} {
+    set worst 0.0
+    foreach point $middle_points {
+        if {abs([dict get $point total] - $middle * $unit) > 1e-9 * $middle * $unit} continue
+        set slew [dict get $point slew]
+        set ends {}
+        foreach load [list $low $high] {
+            set found ""
+            foreach candidate $points {
+                if {[dict get $candidate slew] == $slew
+                        && abs([dict get $candidate total] - $load * $unit) <= 1e-9 * $load * $unit} {
+                    set found $candidate
+                }
+            }
+            if {$found eq ""} {
+                error "no measured point at slew $slew, load $load"
+            }
+            lappend ends $found
+        }
+        set fraction [expr {($middle - $low) / double($high - $low)}]
+        foreach {edge figure} {rise delay rise transition fall delay fall transition} {
+            set a [dict get [lindex $ends 0] $edge $figure]
+            set b [dict get [lindex $ends 1] $edge $figure]
+            set simulated [dict get $point $edge $figure]
+            set lookup [expr {$a + $fraction * ($b - $a)}]
+            set worst [expr {max($worst, abs($lookup - $simulated) / $simulated)}]
+        }
+    }
+    return $worst
+}
+
+proc kopje::flow::ok_result {id} {
+    set result [kopje::pool::result $id]
+    if {[dict get $result status] ne "ok"} {
+        error [dict get $result message]
+    }
+    return $result
+}
+
 proc kopje::flow::rail_node {pad pin} {
     set power [lindex [pin_rails $pad $pin] 0]
     return [dict get $pad supplies $power]
@@ -297,8 +415,8 @@ proc kopje::flow::report {pad corner model farads points runs grid} {
     lappend lines "## OUT to PAD (ns; load is the total net load in pF)"
     lappend lines [format "%-6s %-6s %9s %9s %9s %9s" slew load cell_rise rise_tr cell_fall fall_tr]
     foreach point $points {
-        lappend lines [format "%-6s %-6s %9.4f %9.4f %9.4f %9.4f" [dict get $point slew] \
-            [dict get $point total] [expr {[dict get $point rise delay] / 1e-9}] \
+        lappend lines [format "%-6s %-6.4g %9.4f %9.4f %9.4f %9.4f" [dict get $point slew] \
+            [expr {[dict get $point total] / 1e-12}] [expr {[dict get $point rise delay] / 1e-9}] \
             [expr {[dict get $point rise transition] / 1e-9}] \
             [expr {[dict get $point fall delay] / 1e-9}] \
             [expr {[dict get $point fall transition] / 1e-9}]]
@@ -369,23 +487,29 @@ proc kopje::flow::lookup_check {pad corner_name model} {
     set point [lindex [kopje::arcs::arc_points $result $plan $swings $header \
         [list OUT $pad_pin] $settle] 0]
 
-    set misses 0
-    set lines {}
-    lappend lines [format "%-16s %10s %10s %8s" "$corner_name" OpenSTA ngspice error]
+    set figures {}
     foreach edge {rise fall} {
         foreach {figure spice_name} {delay delay slew transition} {
-            set table [expr {[dict get $sta $edge $figure] * $time}]
-            set spice [dict get $point $edge $spice_name]
-            set error [expr {$table - $spice}]
-            set allowed [expr {max($lookup_percent / 100.0 * abs($spice), $lookup_picoseconds * 1e-12)}]
-            set verdict [expr {abs($error) <= $allowed ? "pass" : "MISS"}]
-            if {$verdict eq "MISS"} {
-                incr misses
-            }
-            lappend lines [format "%-16s %8.4f ns %8.4f ns %+7.2f%% %s" "$figure $edge" \
-                [expr {$table / 1e-9}] [expr {$spice / 1e-9}] [expr {100.0 * $error / $spice}] $verdict]
+            lappend figures [list "$figure $edge" [expr {[dict get $sta $edge $figure] * $time}] \
+                [dict get $point $edge $spice_name]]
         }
     }
+    set comparison [kopje::arcs::compare $figures $lookup_percent $lookup_picoseconds]
+    set misses 0
+    set lines {}
+    lappend lines [format "%-16s %11s %11s %8s" "$corner_name" OpenSTA ngspice error]
+    foreach row [dict get $comparison rows] {
+        if {[dict get $row verdict] eq "miss"} {
+            incr misses
+        }
+        lappend lines [format "%-16s %8.4f ns %8.4f ns %+7.2f%% %s" [dict get $row name] \
+            [expr {[dict get $row table] / 1e-9}] [expr {[dict get $row simulated] / 1e-9}] \
+            [expr {100.0 * [dict get $row error] / [dict get $row simulated]}] [dict get $row verdict]]
+    }
+    set worst [dict get $comparison worst]
+    lappend lines [format "worst: %s, %.2f%% against a bound of %.2f%%" [dict get $worst name] \
+        [expr {100.0 * abs([dict get $worst error]) / [dict get $worst simulated]}] \
+        [expr {100.0 * [dict get $worst allowed] / [dict get $worst simulated]}]]
     lappend lines "board load $lookup_board pF, OUT transition $lookup_slew ns, OpenSTA total load $total pF"
     set report [join $lines \n]
     set path [build reports $name lookup_$corner_name.txt]

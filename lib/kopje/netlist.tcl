@@ -19,17 +19,21 @@ set kopje::netlist::substitutions {
     }
 }
 
-# Parameters that only the ESD model takes. ngspice refuses them on the
-# core nfet, so they are dropped together with the substitution.
+# The ESD cell's layout description. The core nfet model has no use for
+# it (ngspice 45 takes the line either way), so the substituted device
+# carries only its sizes and stress parameters.
 set kopje::netlist::dropped_parameters {topography area perim}
 
+# lines with their continuations joined, as pairs of first line number and text
 proc kopje::netlist::logical_lines {text} {
     set lines {}
+    set number 0
     foreach raw [split [string map {"\r" ""} $text] \n] {
+        incr number
         if {[string match {+*} $raw] && [llength $lines]} {
             lset lines end "[lindex $lines end] [string range $raw 1 end]"
         } else {
-            lappend lines $raw
+            lappend lines $number $raw
         }
     }
     return $lines
@@ -46,16 +50,17 @@ proc kopje::netlist::read_kit {path} {
 
     set subckts [dict create]
     set current ""
-    set number 0
-    foreach line [logical_lines $text] {
-        incr number
+    foreach {number line} [logical_lines $text] {
         set trimmed [string trim $line]
         set word [string tolower [lindex [split $trimmed] 0]]
         if {$word eq ".subckt"} {
-            if {$current ne ""} {
-                error "$path: .subckt $name opens inside $current"
-            }
             set fields [regexp -all -inline {\S+} $trimmed]
+            if {$current ne ""} {
+                error "$path:$number: .subckt [lindex $fields 1] opens inside $name"
+            }
+            if {[llength $fields] < 2} {
+                error "$path:$number: .subckt has no name"
+            }
             set name [lindex $fields 1]
             set ports {}
             foreach field [lrange $fields 2 end] {
@@ -63,10 +68,11 @@ proc kopje::netlist::read_kit {path} {
                 lappend ports $field
             }
             set current [string tolower $name]
+            set opened $number
             set body {}
         } elseif {$word eq ".ends"} {
             if {$current eq ""} {
-                error "$path: .ends with no open subcircuit"
+                error "$path:$number: .ends with no open subcircuit"
             }
             dict set subckts $current [dict create name $name ports $ports body $body]
             set current ""
@@ -75,7 +81,7 @@ proc kopje::netlist::read_kit {path} {
         }
     }
     if {$current ne ""} {
-        error "$path: subcircuit $current has no .ends"
+        error "$path:$opened: subcircuit $name has no .ends"
     }
     return $subckts
 }
@@ -210,11 +216,21 @@ proc kopje::netlist::prepare {kit_path top out_path {notes {}}} {
     }
     append header "*\n"
 
+    # file rename would move the file into a folder of that name
+    if {[file isdirectory $out_path]} {
+        error "prepared netlist $out_path is a folder"
+    }
     file mkdir [file dirname $out_path]
     set temporary $out_path.tmp[pid]
     set channel [open $temporary w]
-    puts -nonewline $channel $header$text
-    close $channel
-    file rename -force $temporary $out_path
+    try {
+        puts -nonewline $channel $header$text
+        close $channel
+        file rename -force $temporary $out_path
+    } on error {message options} {
+        catch {close $channel}
+        file delete $temporary
+        return -options $options $message
+    }
     return [dict create subckts [llength $order] substitutions $used]
 }

@@ -910,9 +910,29 @@ proc kopje::pool::progress {id} {
     flush stdout
 }
 
-proc kopje::pool::wait {} {
+# Wait for every queued run, or for the listed jobs only while the rest
+# go on in the background.
+proc kopje::pool::wait {args} {
     variable active
     variable queue
+    variable jobs
+    if {[llength $args]} {
+        foreach id $args {
+            if {![dict exists $jobs $id]} {
+                error "pool: no job $id"
+            }
+        }
+        while 1 {
+            set open 0
+            foreach id $args {
+                if {[dict get $jobs $id status] ni {ok error}} {
+                    set open 1
+                }
+            }
+            if {!$open} return
+            vwait ::kopje::pool::tick
+        }
+    }
     while {$active > 0 || [llength $queue]} {
         vwait ::kopje::pool::tick
     }

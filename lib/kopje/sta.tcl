@@ -49,9 +49,14 @@ proc kopje::sta::parse_dcalc {output from to} {
     }
     set result [dict create]
     set edge ""
+    set seen {}
     foreach line [split $output \n] {
         if {[regexp "^\\s*[list $from] (\\^|v) -> [list $to] (\\^|v)\\s*\$" $line -> input output]} {
             set edge [expr {$output eq "^" ? "rise" : "fall"}]
+            if {$edge in $seen} {
+                error "OpenSTA's report_dcalc holds more than one $edge arc from $from to $to"
+            }
+            lappend seen $edge
             continue
         }
         if {$edge eq ""} continue

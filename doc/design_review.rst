@@ -1,0 +1,135 @@
+Design review findings
+======================
+
+The plan was reviewed once before design work began, and a second review of
+the plan added three cases. This table keeps each finding with what we did
+about it and the test or run that covers it. A row whose cover belongs to a
+part not built yet names that part, and that part stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 1
+     - The CI budget. With the plan's first figures the CI sample needed
+       about 70 minutes on two cores before grid refinement and the planted
+       faults.
+     - high
+     - CI builds one Liberty corner (ss_ss_100C_1v60_1v65) on a 3-by-3 grid
+       up to 20 pF, with rise and fall in one transient, and everything else
+       goes to the release configuration.
+     - The timed run of ``.ci/run`` on two cores in ``doc/ci_budget.rst``.
+   * - 2
+     - The shared IBIS axis. typ, min and max were swept over different
+       ranges and reduced separately, but an IBIS table has one voltage
+       column of at most 100 rows.
+     - high
+     - All corners of a family are swept on one grid over the widest range,
+       and rows are placed jointly.
+     - The I-V part (a test that the written tables have one column set, at
+       most 100 rows, typ filled at both ends).
+   * - 3
+     - The reduction tolerance. A percentage of a clamp table's range lets a
+       segment across the diode knee write milliamps where the netlist leaks
+       picoamps.
+     - high
+     - One departure limit in amperes for all tables of a model, derived
+       from the endpoint budget, plus 1 uA between 0 and VDDIO for the clamp
+       tables. Needing more than 100 rows is an error.
+     - The I-V part (a diode-plus-resistor case) and the endpoint check.
+   * - 4
+     - The clamp-DC bound in the wrong unit, and no driver-off case.
+     - high
+     - The bound is in amperes (twice the departure limit or 1% of the local
+       current), and the clamp-DC playback runs with the driver low, high
+       and off.
+     - The clamp-DC playback bench with the planted double-count fault (I-V
+       part).
+   * - 5
+     - Two ``.temp`` lines. ngspice 45 keeps the last one silently, and a run
+       rescued only by the transient operating point would have been thrown
+       away.
+     - high
+     - The pool refuses a deck with more than one temperature card, in the
+       deck or its include files, checks every "Doing analysis at TEMP ="
+       line against the corner, judges convergence by outcome and records
+       the transient operating point as a fourth method.
+     - ``tests/pool.test``: two temperature cards, a log at another
+       temperature, and decks rescued by gmin stepping, source stepping and
+       the transient operating point.
+   * - 6
+     - Three-state arcs on a capacitive load never cross 50%, and the kit's
+       disable transitions are zero.
+     - high
+     - Disable is measured the kit's way, from the header's pull resistances
+       and ``zstate_leak_threshold_pct``, and every enable edge starts at the
+       opposite rail.
+     - The OE_N-to-PAD part (the disable-arc bench, and the kit comparison
+       listing zero kit transitions as not compared).
+   * - 7
+     - Crossing times at a reflection plateau move by several percent for a
+       1% change of current.
+     - high
+     - A crossing is judged only where the slope keeps a 1%-of-VDDIO shift
+       inside half the bound, elsewhere it is listed as not judged and the
+       stretch is held to 2% of VDDIO, and the 20% to 80% time is bounded on
+       its own.
+     - The playback part (the bench lists judged and not-judged crossings).
+   * - 8
+     - C_comp. Charge over swing and the AC figure differ by 5.8% because
+       the input buffer's capacitance steps at its trip point, and both are
+       half the kit's pin capacitance because the bond pad is missing.
+     - medium
+     - The AC and charge runs disable the input buffer, and the bond pad is
+       to be extracted from the kit layout. Until then the shortfall stands
+       in ``signoff/pending`` (``kopje:netlist:gpiov2/bond_pad``).
+     - The waveform part (C_comp against the AC figure) and the bond-pad
+       extraction run.
+   * - 9
+     - ngspice start-up. Without ``ngbehavior=hsa`` the models load with
+       warnings and the pulldown reads 1% low, and the cache key could not
+       tell the two apart.
+     - medium
+     - Every run folder gets a ``.spiceinit`` with ``set ngbehavior=hsa``,
+       its text is part of the cache key, and a log without "Compatibility
+       modes selected: hs a" fails.
+     - ``tests/pool.test``: a run folder whose log lacks the line fails and
+       leaves no cache entry.
+   * - R2.1
+     - Waveform tables may hold 1000 rows, but IBIS 3.2 allows only 100 in
+       a [Rising Waveform] or [Falling Waveform] table, so a 3.2 parser
+       would refuse our file while our own reader and checks pass it.
+     - high
+     - The rule is taken into the waveform part: at most 100 rows per
+       waveform table, an error when 0.2% of the swing needs more, and a
+       reader that refuses 101 rows.
+     - The waveform part (a reader test at 101 rows); the rule stands in
+       ``signoff/pending`` with that part.
+   * - R2.2
+     - No run measures the receiver thresholds Vinl and Vinh, and playback
+       takes crossings at the written thresholds, so a wrong pair can pass.
+     - high
+     - The rule is taken into the IBIS part: slow PAD sweeps up and down at
+       every family corner, Vinl and Vinh from the extreme trip points of
+       IN, checked against a separate transistor run.
+     - The I-V part; the rule stands in ``signoff/pending``
+       (``kopje:ibis:gpiov2/thresholds``).
+   * - R2.3
+     - The PAD load index had no stated convention. OpenSTA adds PAD's
+       written capacitance to the net of a bidirect pin, so a table taken
+       with the index as the external load counts the pad's own capacitance
+       twice. An OpenSTA run on a pad with a 0.6 pF PAD pin and a 5 pF
+       board load looked the table up at 5.6 pF.
+     - high
+     - Index 2 is the total net load, PAD's written capacitance included.
+       Each point is simulated with the index less that capacitance outside
+       the pad, and the grid starts above it.
+     - ``bin/kopje check lookup gpiov2`` in CI: one OpenSTA lookup at a 2 pF
+       board load and an OUT transition between grid points, against
+       ngspice with 2 pF outside the pad, within 5% or 2 ps.

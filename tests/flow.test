@@ -1,0 +1,91 @@
+# Grid refinement and deck helpers of kopje::flow
+package require tcltest 2.5
+namespace import tcltest::*
+package require kopje::flow
+
+# a point at slew S and total load L (pF) with the four figures in ns
+proc point {slew load rise_delay rise_transition fall_delay fall_transition} {
+    dict create slew $slew total [expr {$load * 1e-12}] \
+        rise [dict create delay [expr {$rise_delay * 1e-9}] transition [expr {$rise_transition * 1e-9}]] \
+        fall [dict create delay [expr {$fall_delay * 1e-9}] transition [expr {$fall_transition * 1e-9}]]
+}
+
+set ends [list [point 0.1 1 6 1 7 2] [point 0.1 5 10 3 11 4]]
+
+test flow-1.1 {a midpoint on the line departs by nothing} -body {
+    expr {[kopje::flow::load_departure $ends [list [point 0.1 3 8 2 9 3]] 1 5 3 1e-12] < 1e-12}
+} -result 1
+
+test flow-1.2 {the departure is relative to the simulated figure} -body {
+    # rise transition simulated 2.5 against a lookup of 2.0
+    format %.4f [kopje::flow::load_departure $ends [list [point 0.1 3 8 2.5 9 3]] 1 5 3 1e-12]
+} -result 0.2000
+
+test flow-1.3 {the worst of the four figures is taken, in either place} -body {
+    set first [kopje::flow::load_departure $ends [list [point 0.1 3 8.4 2.02 9 3]] 1 5 3 1e-12]
+    set second [kopje::flow::load_departure $ends [list [point 0.1 3 8 2.02 9.45 3]] 1 5 3 1e-12]
+    list [format %.4f $first] [format %.4f $second]
+} -result {0.0476 0.0476}
+
+test flow-1.4 {the worst over slews is taken, in both orders} -body {
+    set ends2 [concat $ends [list [point 0.5 1 6 1 7 2] [point 0.5 5 10 3 11 4]]]
+    set small [point 0.1 3 8 2.02 9 3]
+    set large [point 0.5 3 8 2.2 9 3]
+    list [format %.4f [kopje::flow::load_departure $ends2 [list $small $large] 1 5 3 1e-12]] \
+        [format %.4f [kopje::flow::load_departure $ends2 [list $large $small] 1 5 3 1e-12]]
+} -result {0.0909 0.0909}
+
+test flow-1.5 {just past the refinement limit is past it} -body {
+    # 2.0 looked up against 1.9607 simulated is 2.004% off
+    expr {[kopje::flow::load_departure $ends [list [point 0.1 3 8 1.9607 9 3]] 1 5 3 1e-12]
+        > $kopje::flow::refine_limit}
+} -result 1
+
+test flow-1.6 {just inside the refinement limit is inside it} -body {
+    expr {[kopje::flow::load_departure $ends [list [point 0.1 3 8 1.9609 9 3]] 1 5 3 1e-12]
+        > $kopje::flow::refine_limit}
+} -result 0
+
+test flow-1.7 {a missing end point fails} -body {
+    kopje::flow::load_departure [lrange $ends 0 0] [list [point 0.1 3 8 2 9 3]] 1 5 3 1e-12
+} -returnCodes error -match glob -result {*no measured point at slew 0.1, load 5*}
+
+# supply sources
+test flow-2.1 {each supply node takes the corner's voltage} -body {
+    set pad [kopje::pad::find gpiov2]
+    set corner [dict create name test supplies {VDDIO 1.65 VDDIO_Q 1.65 VDDA 1.65 VSWITCH 1.65
+        VCCD 1.6 VCCHIB 1.6 VSSIO 0 VSSIO_Q 0 VSSA 0 VSSD 0}]
+    lindex [kopje::arcs::supply_sources $pad $corner] 1
+} -result {vddio 1.65 vccd 1.6}
+
+test flow-2.2 {two voltages on one node fail} -body {
+    set pad [kopje::pad::find gpiov2]
+    set corner [dict create name test supplies {VDDIO 1.65 VDDIO_Q 1.65 VDDA 3.3 VSWITCH 1.65
+        VCCD 1.6 VCCHIB 1.6 VSSIO 0 VSSIO_Q 0 VSSA 0 VSSD 0}]
+    kopje::arcs::supply_sources $pad $corner
+} -returnCodes error -match glob -result {*puts node vddio at both*}
+
+test flow-2.3 {a supply the corner does not give fails} -body {
+    set pad [kopje::pad::find gpiov2]
+    set corner [dict create name test supplies {VDDIO 1.65}]
+    kopje::arcs::supply_sources $pad $corner
+} -returnCodes error -match glob -result {*gives no voltage for supply*}
+
+test flow-3.1 {a load index at or below the pad's own capacitance fails} -body {
+    set pad [kopje::pad::find gpiov2]
+    set corner [dict create name test process ss temp 100 supplies {VDDIO 1.65 VDDIO_Q 1.65
+        VDDA 1.65 VSWITCH 1.65 VCCD 1.6 VCCHIB 1.6 VSSIO 0 VSSIO_Q 0 VSSA 0 VSSD 0}]
+    set header [dict create slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80 \
+        slew_lower_threshold_pct_fall 20 slew_upper_threshold_pct_fall 80 \
+        slew_derate_from_library 1 scale {time 1e-9 capacitance 1e-12}]
+    set ports {AMUXBUS_A AMUXBUS_B ANALOG_EN ANALOG_POL ANALOG_SEL DM[2] DM[1] DM[0] ENABLE_H
+        ENABLE_INP_H ENABLE_VDDA_H ENABLE_VDDIO ENABLE_VSWITCH_H HLD_H_N HLD_OVR IB_MODE_SEL IN
+        IN_H INP_DIS OE_N OUT PAD PAD_A_ESD_0_H PAD_A_ESD_1_H PAD_A_NOESD_H SLOW TIE_HI_ESD
+        TIE_LO_ESD VCCD VCCHIB VDDA VDDIO VDDIO_Q VSSA VSSD VSSIO VSSIO_Q VSWITCH VTRIP_SEL}
+    set grid [dict create index_1 {0.1} side {OE_N 0} fixed {INP_DIS 0 IN in} \
+        input_supply vccd output_supply vddio]
+    kopje::arcs::arc_deck $pad $corner netlist.spice $ports strong_fast {OUT PAD} $header \
+        $grid 0.5e-12 0.6e-12 30e-9
+} -returnCodes error -match glob -result {*does not exceed the pin's own capacitance*}
+
+cleanupTests

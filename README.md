@@ -1,0 +1,52 @@
+# kopje-io
+
+kopje-io characterises sky130_fd_io pads from their transistor netlists and writes the views that a chip's integrators and board designers need: an IBIS 3.2 file, a Liberty view of each pad's core-side arcs, a Verilog model with a matching specify block, and a datasheet of plots. Our I/O runs at low VDDIO, where the kit's shipped views don't go, so every number comes from our own ngspice runs on the kit's combined sky130 library. The design is described in the project's architecture document and its design review; our own table of the review's findings is `doc/design_review.rst`.
+
+Today the flow covers sky130_fd_io__top_gpiov2 in its strong push-pull fast mode: the prepared netlist, the corner table, the simulation pool with its cache, and a Liberty view with the OUT-to-PAD arc at ss_ss_100C_1v60_1v65. Everything not built yet is listed in `signoff/pending`.
+
+## Set-up and the two commands
+
+On a fresh machine of the project's kind (Debian with the EDA tools and the process kits under `$PDK_ROOT`), two commands do all set-up and work:
+
+```
+make views      # the main job on the default pad (PAD=gpiov2): netlist, corners, Liberty sample
+make check      # the unit tests; the last line reads "N passed, N failed"
+```
+
+Both need Tcl 8.6 with tcllib and ngspice 45; `.ci/run` installs the Debian packages it uses before calling them. `make views` takes about ten minutes on two cores the first time and seconds after that, because every ngspice result is cached under `build/cache/`.
+
+## Tools the project needs
+
+| Tool | Used for |
+|---|---|
+| tclsh 8.6, tcllib | the whole product (`bin/kopje`, `lib/kopje/`) |
+| ngspice 45 | every simulation, always in batch mode with `set ngbehavior=hsa` |
+| OpenSTA (`sta`) | the lookup check of a written Liberty view against ngspice |
+| `signoff` | the project's sign-off of the written views |
+
+`signoff run signoff/ci.toml` judges what CI has just built. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
+
+## Command line
+
+```
+bin/kopje netlist PAD                    # build/netlist/PAD.spice
+bin/kopje corners PAD                    # build/corners.tcl
+bin/kopje liberty PAD CORNER ?MODEL?     # build/views/PAD/liberty/STEM_CORNER.lib
+bin/kopje views PAD                      # all of the above for the CI sample
+bin/kopje check lookup PAD               # OpenSTA against ngspice off the grid
+```
+
+A run prints one line for each finished ngspice deck. Results land in `build/` (ignored by git): `build/cache/KEY/` for tables, `build/views/` for views, `build/reports/` for short reports. A failed run is kept with its deck and log under `build/runs/failed/`.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `bin/kopje` | command line |
+| `lib/kopje/` | one Tcl package per stage |
+| `templates/` | ngspice deck templates with named fields |
+| `pads/` | pad descriptions |
+| `signoff/` | signoff configuration and the pending list |
+| `views/` | small committed samples, each marked as generated |
+| `doc/` | design notes and reports |
+| `tests/` | tcltest suites, `tests/cases/` (our inputs), `tests/fixtures/` (inputs from elsewhere), `tests/misses` (cases that fail today, with their reasons) |
