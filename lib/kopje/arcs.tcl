@@ -488,3 +488,80 @@ proc kopje::arcs::compare {figures percent picoseconds} {
     }
     return [dict create rows $rows worst $worst]
 }
+
+# three-state behaviour
+
+# States of a three-state pin under a resistive pull, one a step: the pin
+# must follow its data against the pull while enabled and follow the pull
+# while disabled. STATES is a list of {data enable pull} levels (0 or 1),
+# with enable 1 meaning the driver is on.
+proc kopje::arcs::threestate_deck {pad corner netlist ports model data enable pin states step pull_resistance} {
+    lassign [supply_sources $pad $corner] supplies voltages
+    set data_node [kopje::deck::node $data]
+    set enable_node [kopje::deck::node $enable]
+    set pin_node [kopje::deck::node $pin]
+    set signals [dict create $data $data_node $enable $enable_node $pin $pin_node INP_DIS 0 IN in]
+    set instance [kopje::deck::instance $pad $ports $signals $model]
+    set core [dict get $voltages [dict get $pad supplies [lindex [dict get $pad rails $data] 0]]]
+    set io [dict get $voltages [dict get $pad supplies [lindex [dict get $pad rails $pin] 0]]]
+
+    # enable is active low on the pad (OE_N), and every level changes with a
+    # 100 ps edge at the start of its step
+    set edge 100e-12
+    set waves [dict create data {} enable {} pull {}]
+    set time 0.0
+    set index 0
+    foreach state $states {
+        lassign $state level on pull
+        foreach {name value} [list data [expr {$level * $core}] enable [expr {$on ? 0.0 : $core}] \
+                pull [expr {$pull * $io}]] {
+            if {$index == 0} {
+                dict lappend waves $name 0 $value
+            } else {
+                dict lappend waves $name $time [lindex [dict get $waves $name] end] \
+                    [expr {$time + $edge}] $value
+            }
+        }
+        set time [expr {$time + $step}]
+        incr index
+    }
+    set stop [format %.6g $time]
+    set values [common_fields $pad $corner $netlist \
+        "[dict get $pad name] three-state check of $pin, [dict get $corner name]"]
+    dict set values SUPPLIES $supplies
+    dict set values INSTANCE $instance
+    dict set values DATA $data_node
+    dict set values ENABLE $enable_node
+    dict set values PIN $pin_node
+    dict set values DATA_WAVE [pwl [dict get $waves data]]
+    dict set values ENABLE_WAVE [pwl [dict get $waves enable]]
+    dict set values PULL_WAVE [pwl [dict get $waves pull]]
+    dict set values PULL_RES [format %.6g $pull_resistance]
+    dict set values TABLE threestate
+    dict set values STEP [format %.6g [expr {$step / 500.0}]]
+    dict set values STOP $stop
+    return [list [kopje::deck::render [kopje::deck::template threestate] $values threestate] \
+        [dict create states $states step $step io $io]]
+}
+
+# Judge each step at its end: an enabled pin within LIMIT of the rail its
+# data names, a disabled one within LIMIT of the rail its pull names.
+# Returns one row a step, each with its verdict.
+proc kopje::arcs::threestate_judge {times values plan limit} {
+    set rows {}
+    set step [dict get $plan step]
+    set io [dict get $plan io]
+    set index 0
+    foreach state [dict get $plan states] {
+        lassign $state level on pull
+        set at [expr {($index + 1) * $step * (1 - 1e-6)}]
+        set volts [value_at $times $values $at]
+        set want [expr {$on ? $level : $pull}]
+        set target [expr {$want * $io}]
+        set off [expr {abs($volts - $target) / $io}]
+        lappend rows [dict create step [incr index] data $level enabled $on pull $pull \
+            volts $volts expected [expr {$want ? "high" : "low"}] \
+            verdict [expr {$off <= $limit ? "pass" : "miss"}]]
+    }
+    return $rows
+}

@@ -436,18 +436,17 @@ proc kopje::flow::views {pad} {
     liberty $pad ss_ss_100C_1v60_1v65 strong_fast ci
 }
 
-# OpenSTA lookup against ngspice at a board load and slew between the grid
-# points. OpenSTA adds PAD's written capacitance to the board load, so
-# ngspice gets the board load alone outside the pad; a table built on any
-# other load convention misses here. The bound is the arcs bound.
-variable kopje::flow::lookup_board 2
-variable kopje::flow::lookup_slew 0.3
+# OpenSTA lookups against ngspice at board loads and slews off the grid.
+# OpenSTA adds PAD's written capacitance to the board load, so ngspice gets
+# the board load alone outside the pad; a table built on any other load
+# convention misses here. The first point is signoff's lightest arcs point
+# read as a board load, the second lies between grid points.
+variable kopje::flow::lookup_points {{0.5 1} {0.3 2}}
 variable kopje::flow::lookup_percent 5.0
 variable kopje::flow::lookup_picoseconds 2.0
 
 proc kopje::flow::lookup_check {pad corner_name model} {
-    variable lookup_board
-    variable lookup_slew
+    variable lookup_points
     variable lookup_percent
     variable lookup_picoseconds
     variable settle
@@ -461,48 +460,61 @@ proc kopje::flow::lookup_check {pad corner_name model} {
     set corner [kopje::corners::find [kopje::corners::shipped $stem] $corner_name]
     set header [kopje::corners::header [kopje::kit::path io_lib [dict get $corner file]]]
     set liberty [build views $name liberty ${stem}_$corner_name.lib]
-    set sta [kopje::sta::dcalc $liberty [dict get $pad subckt] OUT $pad_pin \
-        $lookup_slew $lookup_board [build sta $name lookup]]
-
-    # the pad's written capacitance, as OpenSTA added it
-    set unit [dict get $header scale capacitance]
-    set time [dict get $header scale time]
-    set total [dict get $sta rise load]
-    set written [expr {($total - $lookup_board) * $unit}]
-
     set netlist [build netlist $name.spice]
     if {![file readable $netlist]} {
         error "prepared netlist $netlist not found; run kopje views $name first"
     }
     set ports [ports $pad $netlist]
+    set unit [dict get $header scale capacitance]
+    set time [dict get $header scale time]
     kopje::pool::init -root [build]
-    set grid [dict create index_1 [list $lookup_slew] side {OE_N 0} \
-        fixed {INP_DIS 0 IN in} input_supply [rail_node $pad OUT] \
-        output_supply [rail_node $pad $pad_pin]]
-    set window [expr {$window_base + $window_per_farad * $total * $unit}]
-    lassign [kopje::arcs::arc_deck $pad $corner $netlist $ports $model [list OUT $pad_pin] \
-        $header $grid [expr {$total * $unit}] $written $window] deck plan swings
-    set result [kopje::pool::run $deck -temp [dict get $corner temp] \
-        -label "$name lookup check $corner_name board $lookup_board"]
-    set point [lindex [kopje::arcs::arc_points $result $plan $swings $header \
-        [list OUT $pad_pin] $settle] 0]
+
+    # OpenSTA first, then one deck a point
+    set jobs {}
+    set index 0
+    foreach point $lookup_points {
+        lassign $point slew board
+        set sta [kopje::sta::dcalc $liberty [dict get $pad subckt] OUT $pad_pin \
+            $slew $board [build sta $name lookup[incr index]]]
+        set total [dict get $sta rise load]
+        set written [expr {($total - $board) * $unit}]
+        set grid [dict create index_1 [list $slew] side {OE_N 0} \
+            fixed {INP_DIS 0 IN in} input_supply [rail_node $pad OUT] \
+            output_supply [rail_node $pad $pad_pin]]
+        set window [expr {$window_base + $window_per_farad * $total * $unit}]
+        lassign [kopje::arcs::arc_deck $pad $corner $netlist $ports $model [list OUT $pad_pin] \
+            $header $grid [expr {$total * $unit}] $written $window] deck plan swings
+        set id [kopje::pool::submit $deck -temp [dict get $corner temp] \
+            -label "$name lookup check $corner_name board $board slew $slew"]
+        lappend jobs [dict create id $id plan $plan swings $swings sta $sta slew $slew \
+            board $board total $total]
+    }
+    kopje::pool::wait
 
     set figures {}
-    foreach edge {rise fall} {
-        foreach {figure spice_name} {delay delay slew transition} {
-            lappend figures [list "$figure $edge" [expr {[dict get $sta $edge $figure] * $time}] \
-                [dict get $point $edge $spice_name]]
+    foreach job $jobs {
+        set result [ok_result [dict get $job id]]
+        set point [lindex [kopje::arcs::arc_points $result [dict get $job plan] \
+            [dict get $job swings] $header [list OUT $pad_pin] $settle] 0]
+        set where "board [dict get $job board] slew [dict get $job slew]"
+        foreach edge {rise fall} {
+            foreach {figure spice_name} {delay delay slew transition} {
+                lappend figures [list "$figure $edge, $where" \
+                    [expr {[dict get $job sta $edge $figure] * $time}] \
+                    [dict get $point $edge $spice_name]]
+            }
         }
     }
     set comparison [kopje::arcs::compare $figures $lookup_percent $lookup_picoseconds]
+
     set misses 0
     set lines {}
-    lappend lines [format "%-16s %11s %11s %8s" "$corner_name" OpenSTA ngspice error]
+    lappend lines [format "%-30s %11s %11s %8s" "$corner_name" OpenSTA ngspice error]
     foreach row [dict get $comparison rows] {
         if {[dict get $row verdict] eq "miss"} {
             incr misses
         }
-        lappend lines [format "%-16s %8.4f ns %8.4f ns %+7.2f%% %s" [dict get $row name] \
+        lappend lines [format "%-30s %8.4f ns %8.4f ns %+7.2f%% %s" [dict get $row name] \
             [expr {[dict get $row table] / 1e-9}] [expr {[dict get $row simulated] / 1e-9}] \
             [expr {100.0 * [dict get $row error] / [dict get $row simulated]}] [dict get $row verdict]]
     }
@@ -510,7 +522,9 @@ proc kopje::flow::lookup_check {pad corner_name model} {
     lappend lines [format "worst: %s, %.2f%% against a bound of %.2f%%" [dict get $worst name] \
         [expr {100.0 * abs([dict get $worst error]) / [dict get $worst simulated]}] \
         [expr {100.0 * [dict get $worst allowed] / [dict get $worst simulated]}]]
-    lappend lines "board load $lookup_board pF, OUT transition $lookup_slew ns, OpenSTA total load $total pF"
+    foreach job $jobs {
+        lappend lines "board [dict get $job board] pF: OpenSTA looked up [dict get $job total] pF"
+    }
     set report [join $lines \n]
     set path [build reports $name lookup_$corner_name.txt]
     file mkdir [file dirname $path]
@@ -519,7 +533,67 @@ proc kopje::flow::lookup_check {pad corner_name model} {
     close $channel
     puts $report
     if {$misses} {
-        error "lookup check: $misses of 4 figures miss the bound of $lookup_percent% or $lookup_picoseconds ps"
+        error "lookup check: $misses of [llength $figures] figures miss the bound of\
+            $lookup_percent% or $lookup_picoseconds ps"
+    }
+    return $report
+}
+
+# Three-state check of the pad pin: enabled it follows OUT against a pull
+# to the other rail, disabled it follows the pull to either rail. The pull
+# is 10 kohm, whose time constant on the pad (about 6 ns) fits many times
+# into a step, and which the enabled driver overrides.
+variable kopje::flow::threestate_states {
+    {0 1 1} {1 1 0} {1 0 0} {1 0 1} {0 0 0} {0 0 1}
+}
+variable kopje::flow::threestate_step 80e-9
+variable kopje::flow::threestate_pull 10e3
+variable kopje::flow::threestate_limit 0.10
+
+proc kopje::flow::threestate_check {pad corner_name model} {
+    variable threestate_states
+    variable threestate_step
+    variable threestate_pull
+    variable threestate_limit
+
+    set name [dict get $pad name]
+    set pad_pin [dict get $pad pad]
+    set corner [kopje::corners::find [kopje::corners::shipped [dict get $pad liberty]] $corner_name]
+    set netlist [build netlist $name.spice]
+    if {![file readable $netlist]} {
+        error "prepared netlist $netlist not found; run kopje views $name first"
+    }
+    set ports [ports $pad $netlist]
+    kopje::pool::init -root [build]
+    lassign [kopje::arcs::threestate_deck $pad $corner $netlist $ports $model OUT OE_N $pad_pin \
+        $threestate_states $threestate_step $threestate_pull] deck plan
+    set result [kopje::pool::run $deck -temp [dict get $corner temp] \
+        -label "$name three-state check $corner_name"]
+    set data [kopje::spiceout::read_table [dict get $result tables threestate]]
+    set rows [kopje::arcs::threestate_judge [kopje::spiceout::column $data time] \
+        [kopje::spiceout::column $data "v([kopje::deck::node $pad_pin])"] $plan $threestate_limit]
+
+    set misses 0
+    set lines [list [format "%-4s %-5s %-8s %-5s %8s %-8s %s" step OUT enabled pull volts expected verdict]]
+    foreach row $rows {
+        if {[dict get $row verdict] eq "miss"} {
+            incr misses
+        }
+        lappend lines [format "%-4d %-5d %-8d %-5d %8.4f %-8s %s" [dict get $row step] \
+            [dict get $row data] [dict get $row enabled] [dict get $row pull] \
+            [dict get $row volts] [dict get $row expected] [dict get $row verdict]]
+    }
+    lappend lines "pull [format %.4g $threestate_pull] ohm, step [format %.4g [expr {$threestate_step / 1e-9}]] ns,\
+        limit [expr {100 * $threestate_limit}]% of VDDIO"
+    set report [join $lines \n]
+    set path [build reports $name threestate_$corner_name.txt]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel $report
+    close $channel
+    puts $report
+    if {$misses} {
+        error "three-state check: $misses of [llength $rows] steps miss"
     }
     return $report
 }
