@@ -267,7 +267,6 @@ proc kopje::arcs::common_fields {pad corner netlist title} {
 # driver enabled by a resting pin has a defined load.
 proc kopje::arcs::pin_capacitance_deck {pad corner netlist ports model pins rest ramp} {
     lassign [supply_sources $pad $corner] supplies voltages
-    set pad_pin [dict get $pad pad]
     set signals [dict create]
     set side {}
     set runs {}

@@ -185,7 +185,7 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
                 lappend loads $middle
                 set refined 1
                 foreach point $middle_points {
-                    if {abs([dict get $point total] - $middle * $unit) <= 1e-9 * $middle * $unit} {
+                    if {[same_load $point $middle $unit]} {
                         lappend points $point
                     }
                 }
@@ -210,16 +210,7 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
             set row($table) {}
         }
         foreach total [dict get $grid index_2] {
-            set point ""
-            foreach candidate $points {
-                if {[dict get $candidate slew] == $slew
-                        && abs([dict get $candidate total] - $total * $unit) <= 1e-9 * $total * $unit} {
-                    set point $candidate
-                }
-            }
-            if {$point eq ""} {
-                error "no measured point at slew $slew, load $total"
-            }
+            set point [find_point $points $slew $total $unit]
             lappend row(cell_rise) [expr {[dict get $point rise delay] / $time}]
             lappend row(rise_transition) [expr {[dict get $point rise transition] / $time}]
             lappend row(cell_fall) [expr {[dict get $point fall delay] / $time}]
@@ -339,21 +330,11 @@ proc kopje::flow::measure_loads {context loads} {
 proc kopje::flow::load_departure {points middle_points low high middle unit} {
     set worst 0.0
     foreach point $middle_points {
-        if {abs([dict get $point total] - $middle * $unit) > 1e-9 * $middle * $unit} continue
+        if {![same_load $point $middle $unit]} continue
         set slew [dict get $point slew]
         set ends {}
         foreach load [list $low $high] {
-            set found ""
-            foreach candidate $points {
-                if {[dict get $candidate slew] == $slew
-                        && abs([dict get $candidate total] - $load * $unit) <= 1e-9 * $load * $unit} {
-                    set found $candidate
-                }
-            }
-            if {$found eq ""} {
-                error "no measured point at slew $slew, load $load"
-            }
-            lappend ends $found
+            lappend ends [find_point $points $slew $load $unit]
         }
         set fraction [expr {($middle - $low) / double($high - $low)}]
         foreach {edge figure} {rise delay rise transition fall delay fall transition} {
@@ -365,6 +346,20 @@ proc kopje::flow::load_departure {points middle_points low high middle unit} {
         }
     }
     return $worst
+}
+
+# the measured point at a slew and a total load given in library units
+proc kopje::flow::find_point {points slew load unit} {
+    foreach candidate $points {
+        if {[dict get $candidate slew] == $slew && [same_load $candidate $load $unit]} {
+            return $candidate
+        }
+    }
+    error "no measured point at slew $slew, load $load"
+}
+
+proc kopje::flow::same_load {point load unit} {
+    return [expr {abs([dict get $point total] - $load * $unit) <= 1e-9 * $load * $unit}]
 }
 
 proc kopje::flow::ok_result {id} {
@@ -414,7 +409,7 @@ proc kopje::flow::report {pad corner model farads points runs grid} {
     lappend lines ""
     lappend lines "## OUT to PAD (ns; load is the total net load in pF)"
     lappend lines [format "%-6s %-6s %9s %9s %9s %9s" slew load cell_rise rise_tr cell_fall fall_tr]
-    foreach point $points {
+    foreach point [lsort -real -index 3 [lsort -real -index 1 $points]] {
         lappend lines [format "%-6s %-6.4g %9.4f %9.4f %9.4f %9.4f" [dict get $point slew] \
             [expr {[dict get $point total] / 1e-12}] [expr {[dict get $point rise delay] / 1e-9}] \
             [expr {[dict get $point rise transition] / 1e-9}] \
