@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan was reviewed once before design work began, and a second review of
+The plan had one design review before design work began, and a second review of
 the plan added three cases. This table keeps each finding with what we did
 about it and the test or run that covers it. A row whose cover belongs to a
 part not built yet names that part, and that part stands in

@@ -48,8 +48,8 @@ proc kopje::flow::log {text} {
 proc kopje::flow::netlist {pad} {
     set path [build netlist [dict get $pad name].spice]
     set summary [kopje::netlist::prepare [kopje::kit::path io_spice] [dict get $pad subckt] $path]
-    log "prepared $path ([dict get $summary subckts] subcircuits,\
-        [dict size [dict get $summary substitutions]] substitution rules applied)"
+    log "prepared $path: [dict get $summary subckts] subcircuits, substitution rules applied:\
+        [dict size [dict get $summary substitutions]]"
     return $path
 }
 
@@ -69,14 +69,14 @@ proc kopje::flow::corners {pad} {
     set product [kopje::corners::product $stem]
     set path [build corners.tcl]
     kopje::corners::write $path [concat $product $shipped]
-    set skipped {}
+    set unsimulated {}
     foreach corner $shipped {
         if {![dict get $corner simulated]} {
-            lappend skipped [dict get $corner name]
+            lappend unsimulated [dict get $corner name]
         }
     }
     log "wrote $path: [llength $product] product corners, [llength $shipped] shipped,\
-        not simulated: [join $skipped {, }]"
+        not simulated: [join $unsimulated {, }]"
     return [dict create shipped $shipped product $product]
 }
 
@@ -95,7 +95,7 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
     }
     set name [dict get $pad name]
     set stem [dict get $pad liberty]
-    set corner [kopje::corners::find [dict get [corners $pad] shipped] $corner_name]
+    set corner [kopje::corners::find [kopje::corners::shipped $stem] $corner_name]
     if {![dict get $corner simulated]} {
         error "corner $corner_name is not simulated: [dict get $corner reason]"
     }
