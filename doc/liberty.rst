@@ -71,7 +71,10 @@ each, runs in CI, and fails CI when it misses.
   that follows it slowly is read as driven. ``bin/kopje check threestate
   gpiov2`` pulls the pad through 10 kohm to each rail in 80 ns steps. The
   pad must follow OUT against the pull while enabled, and follow the pull
-  while disabled, each step within 10% of VDDIO.
+  while disabled, each step within 10% of VDDIO. The two steps that charge
+  the disabled pad from 0 V through the pull also give its capacitance by a
+  second method, the time to 63% over the resistance, which must lie within
+  10% of the PAD capacitance that the Liberty file writes.
 
 Figures
 -------
@@ -95,7 +98,9 @@ The reports are in ``build/reports/gpiov2/``.
      - 3.53 each
 
 signoff's arcs check measured OUT at 10.91 fF and OE_N at 8.62 fF in its
-own runs. The PAD figure lacks the bond pad, because
+own runs. The three-state check's charging time gives the disabled pad
+575.3 fF and 574.5 fF (-3.4% and -3.6%); the input buffer's capacitance steps
+at its trip point, so the two methods weigh the swing differently. The PAD figure lacks the bond pad, because
 ``sky130_fd_io__com_pad`` is empty in the kit netlist, and the kit's
 Liberty gives 1.20 pF at this corner.
 

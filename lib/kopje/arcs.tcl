@@ -564,3 +564,38 @@ proc kopje::arcs::threestate_judge {times values plan limit} {
     }
     return $rows
 }
+
+# Capacitance from the charge of a node through a known resistance: the
+# time to 63.2% of a step from FROM to TO, taken from the middle of the
+# step's edge. A second figure for a charge-over-swing measurement, by
+# another method. The node must start within 10% of the step from FROM.
+proc kopje::arcs::rc_capacitance {times values start edge resistance from to} {
+    if {$resistance <= 0} {
+        error "rc_capacitance: resistance must be positive, not $resistance"
+    }
+    set span [expr {$to - $from}]
+    if {$span == 0} {
+        error "rc_capacitance: the step from $from V to $to V has no height"
+    }
+    set initial [value_at $times $values $start]
+    if {abs($initial - $from) > 0.1 * abs($span)} {
+        error "rc_capacitance: the node sits at [format %.4g $initial] V, not at the step's start $from V"
+    }
+    set origin [expr {$start + $edge / 2.0}]
+    set level [expr {$initial + (1 - exp(-1)) * ($to - $initial)}]
+    set direction [expr {$span > 0 ? "rise" : "fall"}]
+    set crossed [crossing $times $values $level $direction $start]
+    return [expr {($crossed - $origin) / $resistance}]
+}
+
+# relative error of a figure against its reference, and pass or miss
+proc kopje::arcs::relative_verdict {measured reference limit} {
+    if {![string is double -strict $reference] || $reference == 0} {
+        error "relative_verdict: reference \"$reference\" is not a non-zero number"
+    }
+    if {![string is double -strict $measured]} {
+        error "relative_verdict: measured \"$measured\" is not a number"
+    }
+    set error [expr {($measured - $reference) / double($reference)}]
+    return [list $error [expr {abs($error) <= $limit ? "pass" : "miss"}]]
+}

@@ -545,11 +545,20 @@ variable kopje::flow::threestate_step 80e-9
 variable kopje::flow::threestate_pull 10e3
 variable kopje::flow::threestate_limit 0.10
 
+# The steps that charge the disabled pad from 0 V through the pull give
+# its capacitance by a second method, held to the written PAD capacitance
+# within 10%, which a factor of 2 or a missing pad cannot pass.
+variable kopje::flow::threestate_rc_steps {4 6}
+variable kopje::flow::threestate_rc_limit 0.10
+
 proc kopje::flow::threestate_check {pad corner_name model} {
     variable threestate_states
     variable threestate_step
     variable threestate_pull
     variable threestate_limit
+    variable threestate_rc_steps
+    variable threestate_rc_limit
+    package require kopje::sta
 
     set name [dict get $pad name]
     set pad_pin [dict get $pad pad]
@@ -580,6 +589,31 @@ proc kopje::flow::threestate_check {pad corner_name model} {
     }
     lappend lines "pull [format %.4g $threestate_pull] ohm, step [format %.4g [expr {$threestate_step / 1e-9}]] ns,\
         limit [expr {100 * $threestate_limit}]% of VDDIO"
+
+    # the disabled pad's capacitance from its charging time
+    set stem [dict get $pad liberty]
+    set liberty [build views $name liberty ${stem}_$corner_name.lib]
+    set header [kopje::corners::header [kopje::kit::path io_lib [dict get $corner file]]]
+    set written [expr {[kopje::sta::pin_capacitance $liberty [dict get $pad subckt] $pad_pin \
+        [build sta $name threestate]] * [dict get $header scale capacitance]}]
+    set times [kopje::spiceout::column $data time]
+    set volts [kopje::spiceout::column $data "v([kopje::deck::node $pad_pin])"]
+    foreach step $threestate_rc_steps {
+        lassign [lindex $threestate_states [expr {$step - 1}]] level on pull
+        lassign [lindex $threestate_states [expr {$step - 2}]] - before_on before_pull
+        if {$on || $before_on || !$pull || $before_pull} {
+            error "three-state check: step $step does not charge a disabled pad from 0 V"
+        }
+        set start [expr {($step - 1) * $threestate_step}]
+        set measured [kopje::arcs::rc_capacitance $times $volts $start 100e-12 \
+            $threestate_pull 0 [dict get $plan io]]
+        lassign [kopje::arcs::relative_verdict $measured $written $threestate_rc_limit] error verdict
+        if {$verdict eq "miss"} {
+            incr misses
+        }
+        lappend lines [format "step %d: the disabled pad charges as %.1f fF, Liberty writes %.1f fF, %+.2f%% %s" \
+            $step [expr {$measured / 1e-15}] [expr {$written / 1e-15}] [expr {100 * $error}] $verdict]
+    }
     set report [join $lines \n]
     set path [build reports $name threestate_$corner_name.txt]
     file mkdir [file dirname $path]
@@ -588,7 +622,7 @@ proc kopje::flow::threestate_check {pad corner_name model} {
     close $channel
     puts $report
     if {$misses} {
-        error "three-state check: $misses of [llength $rows] steps miss"
+        error "three-state check: $misses figures miss"
     }
     return $report
 }

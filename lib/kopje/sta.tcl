@@ -77,3 +77,31 @@ proc kopje::sta::parse_dcalc {output from to} {
     }
     return $result
 }
+
+# A pin's capacitance as OpenSTA reads it from a written Liberty file
+proc kopje::sta::pin_capacitance {liberty cell pin folder} {
+    if {[auto_execok sta] eq ""} {
+        error "OpenSTA (sta) not found on PATH"
+    }
+    if {![file readable $liberty]} {
+        error "Liberty file not found: $liberty"
+    }
+    file mkdir $folder
+    set script [file join $folder capacitance.tcl]
+    set channel [open $script w]
+    puts $channel "read_liberty {[file normalize $liberty]}"
+    puts $channel "puts \"capacitance \[get_property \[get_lib_pins */$cell/$pin\] capacitance\]\""
+    close $channel
+    if {[catch {exec sta -no_splash -exit $script 2>@1} output]} {
+        error "OpenSTA failed on $script: $output"
+    }
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^\s*(error|warning)\M} $line]} {
+            error "OpenSTA complained: [string trim $line]"
+        }
+    }
+    if {![regexp -line {^capacitance (\S+)$} $output -> value] || ![string is double -strict $value]} {
+        error "OpenSTA gave no capacitance for $cell/$pin"
+    }
+    return $value
+}

@@ -21,7 +21,7 @@ Both need Tcl 8.6 with tcllib and ngspice 45; `.ci/run` installs the Debian pack
 |---|---|
 | tclsh 8.6, tcllib | the whole product (`bin/kopje`, `lib/kopje/`) |
 | ngspice 45 | every simulation, always in batch mode with `set ngbehavior=hsa` |
-| OpenSTA (`sta`) | the lookup check of a written Liberty view against ngspice |
+| OpenSTA (`sta`) | reading written Liberty views back in the lookup and three-state checks |
 | `signoff` | the project's sign-off of the written views |
 
 `signoff run signoff/ci.toml` judges what CI has just built. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
@@ -34,6 +34,7 @@ bin/kopje corners PAD                    # build/corners.tcl
 bin/kopje liberty PAD CORNER ?MODEL?     # build/views/PAD/liberty/STEM_CORNER.lib
 bin/kopje views PAD                      # all of the above for the CI sample
 bin/kopje check lookup PAD               # OpenSTA against ngspice off the grid
+bin/kopje check threestate PAD           # the pad's drive and high impedance under a pull
 ```
 
 A run prints one line for each finished ngspice deck. Results land in `build/` (ignored by git): `build/cache/KEY/` for tables, `build/views/` for views, `build/reports/` for short reports. A failed run is kept with its deck and log under `build/runs/failed/`.
