@@ -104,7 +104,6 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
     set ports [ports $pad $netlist]
     kopje::pool::init -root [build]
     set levels [kopje::pad::mode_levels $pad $model]
-    set rails [dict get $pad rails]
     set pad_pin [dict get $pad pad]
 
     # pin capacitance, every listed input and the pad with its driver off
@@ -154,8 +153,8 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
     lappend runs {*}$new_runs
 
     # Refine the load axis: a load midpoint whose simulated figures depart
-    # from the bilinear lookup by more than the refinement limit joins the
-    # grid. The count of added points is limited.
+    # from the straight-line lookup at any slew by more than the refinement
+    # limit joins the grid. The count of added points is limited.
     set loads [lsort -real [dict get $grid index_2]]
     set checked {}
     set added 0
@@ -172,7 +171,6 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
         }
         lassign [measure_loads $context $middles] middle_points new_runs
         lappend runs {*}$new_runs
-        set refined 0
         foreach {middle low high} $candidates {
             set departure [load_departure $points $middle_points $low $high $middle $unit]
             log [format "load %s between %s and %s: lookup departs by %.2f%%" \
@@ -183,7 +181,6 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
                         to stay within [expr {100 * $refine_limit}]% between points"
                 }
                 lappend loads $middle
-                set refined 1
                 foreach point $middle_points {
                     if {[same_load $point $middle $unit]} {
                         lappend points $point
