@@ -88,4 +88,13 @@ test flow-3.1 {a load index at or below the pad's own capacitance fails} -body {
         $grid 0.5e-12 0.6e-12 30e-9
 } -returnCodes error -match glob -result {*does not exceed the pin's own capacitance*}
 
+test flow-4.1 {a check before the views are built fails clearly} -body {
+    set pad [dict replace [kopje::pad::find gpiov2] name nopad]
+    kopje::flow::check_setup $pad ss_ss_100C_1v60_1v65
+} -returnCodes error -match glob -result {*nopad.spice not found; run kopje views nopad first}
+
+test flow-4.2 {a check at a corner the kit does not ship fails clearly} -body {
+    kopje::flow::check_setup [kopje::pad::find gpiov2] tt_tt_025C_1v80_1v80
+} -returnCodes error -match glob -result {*tt_tt_025C_1v80_1v80*}
+
 cleanupTests

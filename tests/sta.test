@@ -95,5 +95,21 @@ test sta-dcalc-6 {without sta on PATH the run fails} -setup {
     unset -nocomplain ::auto_execs(sta)
 } -returnCodes error -result {OpenSTA (sta) not found on PATH}
 
+# pin capacitance as OpenSTA reads it
+test sta-cap-1 {a pin's written capacitance reads back, input and inout} -body {
+    # OpenSTA prints six decimals
+    set input [kopje::sta::pin_capacitance [file join $cases small.lib] padx A [file join $scratch cap1]]
+    set inout [kopje::sta::pin_capacitance [file join $cases small.lib] padx Y [file join $scratch cap2]]
+    list [expr {abs($input - 0.002) < 1e-6}] [expr {abs($inout - 0.5) < 1e-6}]
+} -result {1 1}
+
+test sta-cap-2 {an unknown pin fails} -body {
+    kopje::sta::pin_capacitance [file join $cases small.lib] padx NOPIN [file join $scratch cap3]
+} -returnCodes error -match glob -result {OpenSTA failed on *port 'NOPIN' not found*}
+
+test sta-cap-3 {a missing Liberty file fails} -body {
+    kopje::sta::pin_capacitance [file join $cases missing.lib] padx A [file join $scratch cap4]
+} -returnCodes error -match glob -result {Liberty file not found:*}
+
 file delete -force $scratch
 cleanupTests

@@ -413,11 +413,7 @@ proc kopje::flow::report {pad corner model farads points runs grid} {
             [expr {[dict get $point fall delay] / 1e-9}] \
             [expr {[dict get $point fall transition] / 1e-9}]]
     }
-    set path [build reports $name liberty_[dict get $corner name].txt]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines \n]
-    close $channel
+    set path [write_report $name liberty_[dict get $corner name].txt $lines]
     log "wrote $path"
 }
 
@@ -426,6 +422,34 @@ proc kopje::flow::report {pad corner model farads points runs grid} {
 proc kopje::flow::views {pad} {
     corners $pad
     liberty $pad ss_ss_100C_1v60_1v65 strong_fast ci
+}
+
+# what a check of a built view needs: its corner, header, files and ports
+proc kopje::flow::check_setup {pad corner_name} {
+    set name [dict get $pad name]
+    set stem [dict get $pad liberty]
+    set corner [kopje::corners::find [kopje::corners::shipped $stem] $corner_name]
+    set netlist [build netlist $name.spice]
+    set liberty [build views $name liberty ${stem}_$corner_name.lib]
+    foreach file [list $netlist $liberty] {
+        if {![file readable $file]} {
+            error "$file not found; run kopje views $name first"
+        }
+    }
+    kopje::pool::init -root [build]
+    return [dict create name $name pad_pin [dict get $pad pad] corner $corner \
+        header [kopje::corners::header [kopje::kit::path io_lib [dict get $corner file]]] \
+        netlist $netlist liberty $liberty ports [ports $pad $netlist]]
+}
+
+# a short report under build/reports, also printed
+proc kopje::flow::write_report {name file lines} {
+    set path [build reports $name $file]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
 }
 
 # OpenSTA lookups against ngspice at board loads and slews off the grid.
@@ -446,20 +470,10 @@ proc kopje::flow::lookup_check {pad corner_name model} {
     variable window_per_farad
     package require kopje::sta
 
-    set name [dict get $pad name]
-    set stem [dict get $pad liberty]
-    set pad_pin [dict get $pad pad]
-    set corner [kopje::corners::find [kopje::corners::shipped $stem] $corner_name]
-    set header [kopje::corners::header [kopje::kit::path io_lib [dict get $corner file]]]
-    set liberty [build views $name liberty ${stem}_$corner_name.lib]
-    set netlist [build netlist $name.spice]
-    if {![file readable $netlist]} {
-        error "prepared netlist $netlist not found; run kopje views $name first"
-    }
-    set ports [ports $pad $netlist]
+    set setup [check_setup $pad $corner_name]
+    dict with setup {}
     set unit [dict get $header scale capacitance]
     set time [dict get $header scale time]
-    kopje::pool::init -root [build]
 
     # OpenSTA first, then one deck a point
     set jobs {}
@@ -517,18 +531,13 @@ proc kopje::flow::lookup_check {pad corner_name model} {
     foreach job $jobs {
         lappend lines "board [dict get $job board] pF: OpenSTA looked up [dict get $job total] pF"
     }
-    set report [join $lines \n]
-    set path [build reports $name lookup_$corner_name.txt]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel $report
-    close $channel
-    puts $report
+    write_report $name lookup_$corner_name.txt $lines
+    puts [join $lines \n]
     if {$misses} {
         error "lookup check: $misses of [llength $figures] figures miss the bound of\
             $lookup_percent% or $lookup_picoseconds ps"
     }
-    return $report
+    return [join $lines \n]
 }
 
 # Three-state check of the pad pin: enabled it follows OUT against a pull
@@ -557,15 +566,8 @@ proc kopje::flow::threestate_check {pad corner_name model} {
     variable threestate_rc_limit
     package require kopje::sta
 
-    set name [dict get $pad name]
-    set pad_pin [dict get $pad pad]
-    set corner [kopje::corners::find [kopje::corners::shipped [dict get $pad liberty]] $corner_name]
-    set netlist [build netlist $name.spice]
-    if {![file readable $netlist]} {
-        error "prepared netlist $netlist not found; run kopje views $name first"
-    }
-    set ports [ports $pad $netlist]
-    kopje::pool::init -root [build]
+    set setup [check_setup $pad $corner_name]
+    dict with setup {}
     lassign [kopje::arcs::threestate_deck $pad $corner $netlist $ports $model OUT OE_N $pad_pin \
         $threestate_states $threestate_step $threestate_pull] deck plan
     set result [kopje::pool::run $deck -temp [dict get $corner temp] \
@@ -588,9 +590,6 @@ proc kopje::flow::threestate_check {pad corner_name model} {
         limit [expr {100 * $threestate_limit}]% of VDDIO"
 
     # the disabled pad's capacitance from its charging time
-    set stem [dict get $pad liberty]
-    set liberty [build views $name liberty ${stem}_$corner_name.lib]
-    set header [kopje::corners::header [kopje::kit::path io_lib [dict get $corner file]]]
     set written [expr {[kopje::sta::pin_capacitance $liberty [dict get $pad subckt] $pad_pin \
         [build sta $name threestate]] * [dict get $header scale capacitance]}]
     set times [kopje::spiceout::column $data time]
@@ -611,15 +610,10 @@ proc kopje::flow::threestate_check {pad corner_name model} {
         lappend lines [format "step %d: the disabled pad charges as %.1f fF, Liberty writes %.1f fF, %+.2f%% %s" \
             $step [expr {$measured / 1e-15}] [expr {$written / 1e-15}] [expr {100 * $error}] $verdict]
     }
-    set report [join $lines \n]
-    set path [build reports $name threestate_$corner_name.txt]
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel $report
-    close $channel
-    puts $report
+    write_report $name threestate_$corner_name.txt $lines
+    puts [join $lines \n]
     if {$misses} {
         error "three-state check: $misses figures miss"
     }
-    return $report
+    return [join $lines \n]
 }

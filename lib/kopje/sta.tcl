@@ -9,13 +9,7 @@ namespace eval kopje::sta {}
 # on a port of the given load (both in library units). OpenSTA reads the
 # written file, so a fault in it shows here.
 proc kopje::sta::dcalc {liberty cell from to transition load folder} {
-    if {[auto_execok sta] eq ""} {
-        error "OpenSTA (sta) not found on PATH"
-    }
-    if {![file readable $liberty]} {
-        error "Liberty file not found: $liberty"
-    }
-    file mkdir $folder
+    ready $liberty $folder
     set verilog [file join $folder top.v]
     set channel [open $verilog w]
     puts $channel "module top (input related, inout pin);"
@@ -78,8 +72,8 @@ proc kopje::sta::parse_dcalc {output from to} {
     return $result
 }
 
-# A pin's capacitance as OpenSTA reads it from a written Liberty file
-proc kopje::sta::pin_capacitance {liberty cell pin folder} {
+# OpenSTA on PATH, the Liberty file readable and the run folder made
+proc kopje::sta::ready {liberty folder} {
     if {[auto_execok sta] eq ""} {
         error "OpenSTA (sta) not found on PATH"
     }
@@ -87,6 +81,11 @@ proc kopje::sta::pin_capacitance {liberty cell pin folder} {
         error "Liberty file not found: $liberty"
     }
     file mkdir $folder
+}
+
+# A pin's capacitance as OpenSTA reads it from a written Liberty file
+proc kopje::sta::pin_capacitance {liberty cell pin folder} {
+    ready $liberty $folder
     set script [file join $folder capacitance.tcl]
     set channel [open $script w]
     puts $channel "read_liberty {[file normalize $liberty]}"
