@@ -1,6 +1,5 @@
 # Kit netlist reading and pad netlist preparation
 package require Tcl 8.6
-package require sha256
 package provide kopje::netlist 0.1
 
 namespace eval kopje::netlist {
@@ -168,7 +167,7 @@ proc kopje::netlist::substitute {line} {
 }
 
 proc kopje::netlist::file_sha256 {path} {
-    return [sha2::sha256 -hex -filename $path]
+    return [lindex [exec sha256sum $path] 0]
 }
 
 # Write the prepared netlist of a pad. The header names the source, its

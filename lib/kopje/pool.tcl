@@ -1,3 +1,4 @@
+# Simulation pool: ngspice workers, run folders and the result cache
 package provide kopje::pool 0.1
 package require Tcl 8.6
 package require kopje::spiceout

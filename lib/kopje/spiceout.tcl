@@ -1,3 +1,4 @@
+# Tables that ngspice writes with wrdata
 package provide kopje::spiceout 0.1
 package require Tcl 8.6
 
