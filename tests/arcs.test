@@ -400,4 +400,14 @@ test arcs-integral-5 {an empty window fails} -body {
     kopje::arcs::integral {0 1 3} {1 3 2} 2 2
 } -returnCodes error -result {integral: [2, 2] does not lie inside the waveform}
 
+test arcs-missing-1 {an edge without its settle limit fails clearly} -body {
+    kopje::arcs::measure_edge {0 1 2} {0 1 1} {0 1 1} \
+        {input_swing {0 1} output_swing {0 1} input_direction rise output_direction rise
+         window_start 0 window_end 2} {}
+} -returnCodes error -result {measure_edge: the edge gives no settle}
+
+test arcs-missing-2 {a header without the slew derate fails clearly} -body {
+    kopje::arcs::ramp_time 0.1 {slew_lower_threshold_pct_rise 20 slew_upper_threshold_pct_rise 80} rise
+} -returnCodes error -result {ramp_time: library header lacks slew_derate_from_library}
+
 cleanupTests

@@ -111,5 +111,16 @@ test sta-cap-3 {a missing Liberty file fails} -body {
     kopje::sta::pin_capacitance [file join $cases missing.lib] padx A [file join $scratch cap4]
 } -returnCodes error -match glob -result {Liberty file not found:*}
 
+# a bus bit as the related pin
+test sta-parse-bus-1 {a bus-bit pin name parses} -body {
+    set out "DM\[2\] ^ -> PAD ^\n total_output_net_capacitance = 1.5\nDelay = 2.0\nSlew = 1.0\nDM\[2\] v -> PAD v\n total_output_net_capacitance = 1.5\nDelay = 3.0\nSlew = 1.5\n"
+    kopje::sta::parse_dcalc $out {DM[2]} PAD
+} -result {rise {load 1.5 delay 2.0 slew 1.0} fall {load 1.5 delay 3.0 slew 1.5}}
+
+test sta-parse-bus-2 {another bit of the bus is not taken for it} -body {
+    set out "DM\[1\] ^ -> PAD ^\n total_output_net_capacitance = 1.5\nDelay = 2.0\nSlew = 1.0\nDM\[1\] v -> PAD v\n total_output_net_capacitance = 1.5\nDelay = 3.0\nSlew = 1.5\n"
+    kopje::sta::parse_dcalc $out {DM[2]} PAD
+} -returnCodes error -match glob -result {*gave no rise*}
+
 file delete -force $scratch
 cleanupTests

@@ -65,6 +65,12 @@ proc kopje::arcs::value_at {times values t} {
 # input edge starts and before WINDOW_END, so a table entry never comes
 # from an edge that had not finished.
 proc kopje::arcs::measure_edge {times input output edge header} {
+    foreach name {input_swing output_swing input_direction output_direction
+            window_start window_end settle} {
+        if {![dict exists $edge $name]} {
+            error "measure_edge: the edge gives no $name"
+        }
+    }
     dict with edge {}
     lassign $input_swing input_low input_high
     lassign $output_swing output_low output_high
@@ -132,6 +138,12 @@ proc kopje::arcs::measure_edge {times input output edge header} {
 # Input ramp for a library slew index: the slew between the thresholds
 # is the index times the derate, and the ramp is straight.
 proc kopje::arcs::ramp_time {slew header direction} {
+    foreach name [list slew_lower_threshold_pct_$direction slew_upper_threshold_pct_$direction \
+            slew_derate_from_library] {
+        if {![dict exists $header $name]} {
+            error "ramp_time: library header lacks $name"
+        }
+    }
     set lower [dict get $header slew_lower_threshold_pct_$direction]
     set upper [dict get $header slew_upper_threshold_pct_$direction]
     set derate [dict get $header slew_derate_from_library]

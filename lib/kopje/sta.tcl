@@ -34,6 +34,11 @@ proc kopje::sta::dcalc {liberty cell from to transition load folder} {
     return [parse_dcalc $output $from $to]
 }
 
+# a pin name as a literal in a regular expression, brackets of bus bits too
+proc kopje::sta::quote {name} {
+    return [regsub -all {[][\\^$.|?*+(){}]} $name {\\&}]
+}
+
 # rise and fall sections of report_dcalc: delay, slew and total load
 proc kopje::sta::parse_dcalc {output from to} {
     foreach line [split $output \n] {
@@ -45,7 +50,7 @@ proc kopje::sta::parse_dcalc {output from to} {
     set edge ""
     set seen {}
     foreach line [split $output \n] {
-        if {[regexp "^\\s*[list $from] (\\^|v) -> [list $to] (\\^|v)\\s*\$" $line -> input output]} {
+        if {[regexp "^\\s*[quote $from] (\\^|v) -> [quote $to] (\\^|v)\\s*\$" $line -> input output]} {
             set edge [expr {$output eq "^" ? "rise" : "fall"}]
             if {$edge in $seen} {
                 error "OpenSTA's report_dcalc holds more than one $edge arc from $from to $to"
