@@ -179,4 +179,22 @@ test netlist-gpiov2-1 {gpiov2 keeps 95 subcircuits and substitutes one instance}
 } -result {95 95 {* subcircuits kept: 95} 1 {{*   instances: sky130_fd_io__signal_5_sym_hv_local_5term/XI1}} sky130_fd_pr__nfet_g5v0d10v5 gpiov2.spice}
 
 file delete -force [file join [tcltest::configure -tmpdir] netlist]
+# card structure
+test netlist-card-1 {a continuation after a comment joins the card before the comment} -body {
+    set subckts [kopje::netlist::read_kit [file join $cases comment_inside.spice]]
+    list [lindex [dict get $subckts top body] 0] [kopje::netlist::reachable $subckts top]
+} -result {{X1 a  b leaf} {top leaf}}
+
+test netlist-card-2 {a subcircuit defined twice fails} -body {
+    kopje::netlist::read_kit [file join $cases twice.spice]
+} -returnCodes error -match glob -result {*twice.spice:5: subcircuit LEAF is defined twice}
+
+test netlist-card-3 {an .ends that names another subcircuit fails} -body {
+    kopje::netlist::read_kit [file join $cases ends_other.spice]
+} -returnCodes error -match glob -result {*ends_other.spice:4: .ends branch closes subcircuit leaf}
+
+test netlist-card-4 {parameters on a .subckt line fail rather than vanish} -body {
+    kopje::netlist::read_kit [file join $cases parameters.spice]
+} -returnCodes error -match glob -result {*parameters.spice:2: .subckt leaf has parameters*}
+
 cleanupTests

@@ -24,15 +24,21 @@ set kopje::netlist::substitutions {
 set kopje::netlist::dropped_parameters {topography area perim}
 
 # lines with their continuations joined, as pairs of first line number and text
+# Continuation lines join the last line that is not a comment, as in
+# ngspice, so a comment between the two parts of a card changes nothing.
 proc kopje::netlist::logical_lines {text} {
     set lines {}
     set number 0
+    set card -1
     foreach raw [split [string map {"\r" ""} $text] \n] {
         incr number
-        if {[string match {+*} $raw] && [llength $lines]} {
-            lset lines end "[lindex $lines end] [string range $raw 1 end]"
-        } else {
-            lappend lines $number $raw
+        if {[string match {+*} $raw] && $card >= 0} {
+            lset lines $card "[lindex $lines $card] [string range $raw 1 end]"
+            continue
+        }
+        lappend lines $number $raw
+        if {![string match {\**} [string trimleft $raw]]} {
+            set card [expr {[llength $lines] - 1}]
         }
     }
     return $lines
@@ -63,8 +69,14 @@ proc kopje::netlist::read_kit {path} {
             set name [lindex $fields 1]
             set ports {}
             foreach field [lrange $fields 2 end] {
-                if {[string first = $field] >= 0} break
+                if {[string first = $field] >= 0} {
+                    error "$path:$number: .subckt $name has parameters, which preparation\
+                        would not carry over"
+                }
                 lappend ports $field
+            }
+            if {[dict exists $subckts [string tolower $name]]} {
+                error "$path:$number: subcircuit $name is defined twice"
             }
             set current [string tolower $name]
             set opened $number
@@ -72,6 +84,10 @@ proc kopje::netlist::read_kit {path} {
         } elseif {$word eq ".ends"} {
             if {$current eq ""} {
                 error "$path:$number: .ends with no open subcircuit"
+            }
+            set closing [lindex [regexp -all -inline {\S+} $trimmed] 1]
+            if {$closing ne "" && ![string equal -nocase $closing $name]} {
+                error "$path:$number: .ends $closing closes subcircuit $name"
             }
             dict set subckts $current [dict create name $name ports $ports body $body]
             set current ""
