@@ -13,7 +13,7 @@ make views      # the main job on the default pad (PAD=gpiov2): netlist, corners
 make check      # the unit tests; the last line reads "N passed, N failed"
 ```
 
-Both need Tcl 8.6 with tcllib and ngspice 45; `.ci/run` installs the Debian packages it uses before calling them. `make views` takes about 14 minutes on two cores the first time (doc/ci_budget.rst) and seconds after that, because every ngspice result is cached under `build/cache/`.
+Both install the Debian packages they need where these are missing (Tcl 8.6, ngspice), and `.ci/run` installs its own before calling them. `make views` takes about 14 minutes on two cores the first time (doc/ci_budget.rst) and seconds after that, because every ngspice result is cached under `build/cache/`.
 
 ## Tools the project needs
 
