@@ -504,14 +504,15 @@ proc kopje::arcs::compare {figures percent picoseconds} {
 
 # States of a three-state pin under a resistive pull, one a step: the pin
 # must follow its data against the pull while enabled and follow the pull
-# while disabled. STATES is a list of {data enable pull} levels (0 or 1),
-# with enable 1 meaning the driver is on.
-proc kopje::arcs::threestate_deck {pad corner netlist ports model data enable pin states step pull_resistance} {
+# while disabled. FIXED gives the nodes of ports held still. STATES is a
+# list of {data enable pull} levels (0 or 1), with enable 1 meaning the
+# driver is on.
+proc kopje::arcs::threestate_deck {pad corner netlist ports model data enable pin fixed states step pull_resistance} {
     lassign [supply_sources $pad $corner] supplies voltages
     set data_node [kopje::deck::node $data]
     set enable_node [kopje::deck::node $enable]
     set pin_node [kopje::deck::node $pin]
-    set signals [dict create $data $data_node $enable $enable_node $pin $pin_node INP_DIS 0 IN in]
+    set signals [dict merge $fixed [dict create $data $data_node $enable $enable_node $pin $pin_node]]
     set instance [kopje::deck::instance $pad $ports $signals $model]
     set core [dict get $voltages [dict get $pad supplies [lindex [dict get $pad rails $data] 0]]]
     set io [dict get $voltages [dict get $pad supplies [lindex [dict get $pad rails $pin] 0]]]

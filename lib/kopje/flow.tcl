@@ -27,6 +27,10 @@ namespace eval kopje::flow {
     variable window_doublings 2
     variable settle 0.01
 
+    # Ports the OUT-to-PAD runs hold still: the input buffer stays enabled
+    # and IN is left unloaded, as in normal bidirectional use.
+    variable fixed_ports {INP_DIS 0 IN in}
+
     # A load midpoint whose figures depart from the linear lookup by more
     # than this joins the grid, which keeps signoff's between-points rerun
     # inside its 5%.
@@ -83,6 +87,7 @@ proc kopje::flow::corners {pad} {
 # One Liberty view of a pad at a shipped corner for one drive model.
 proc kopje::flow::liberty {pad corner_name model grid_name} {
     variable grids
+    variable fixed_ports
     variable refine_limit
     variable refine_count
 
@@ -120,8 +125,7 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
         dict set rest $pin [dict create level $level swing [rail_node $pad $pin]]
     }
     dict set rest $pad_pin [dict create level 0 swing [rail_node $pad $pad_pin]]
-    dict set rest INP_DIS 0
-    dict set rest IN in
+    set rest [dict merge $rest $fixed_ports]
     set capacitance_jobs {}
     foreach pins [list [list $pad_pin] $inputs] {
         lassign [kopje::arcs::pin_capacitance_deck $pad $corner $netlist $ports "" \
@@ -142,9 +146,7 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
 
     # OUT to PAD tables, one deck a load point
     set arc [list OUT $pad_pin]
-    set arc_grid [dict create index_1 [dict get $grid index_1] side {OE_N 0} \
-        fixed {INP_DIS 0 IN in} input_supply [rail_node $pad OUT] \
-        output_supply [rail_node $pad $pad_pin]]
+    set arc_grid [out_pad_grid $pad [dict get $grid index_1]]
     set pad_capacitance [expr {[dict get $farads $pad_pin] / $unit}]
     set context [dict create pad $pad corner $corner netlist $netlist ports $ports model $model \
         arc $arc header $header grid $arc_grid pin_capacitance [dict get $farads $pad_pin] \
@@ -345,6 +347,14 @@ proc kopje::flow::load_departure {points middle_points low high middle unit} {
     return $worst
 }
 
+# how an OUT-to-PAD deck drives the pad: OE_N low, the fixed ports held
+proc kopje::flow::out_pad_grid {pad slews} {
+    variable fixed_ports
+    set pad_pin [dict get $pad pad]
+    return [dict create index_1 $slews side {OE_N 0} fixed $fixed_ports \
+        input_supply [rail_node $pad OUT] output_supply [rail_node $pad $pad_pin]]
+}
+
 # the measured point at a slew and a total load given in library units
 proc kopje::flow::find_point {points slew load unit} {
     foreach candidate $points {
@@ -484,9 +494,7 @@ proc kopje::flow::lookup_check {pad corner_name model} {
             $slew $board [build sta $name lookup[incr index]]]
         set total [dict get $sta rise load]
         set written [expr {($total - $board) * $unit}]
-        set grid [dict create index_1 [list $slew] side {OE_N 0} \
-            fixed {INP_DIS 0 IN in} input_supply [rail_node $pad OUT] \
-            output_supply [rail_node $pad $pad_pin]]
+        set grid [out_pad_grid $pad [list $slew]]
         set window [expr {$window_base + $window_per_farad * $total * $unit}]
         lassign [kopje::arcs::arc_deck $pad $corner $netlist $ports $model [list OUT $pad_pin] \
             $header $grid [expr {$total * $unit}] $written $window] deck plan swings
@@ -564,12 +572,13 @@ proc kopje::flow::threestate_check {pad corner_name model} {
     variable threestate_limit
     variable threestate_rc_steps
     variable threestate_rc_limit
+    variable fixed_ports
     package require kopje::sta
 
     set setup [check_setup $pad $corner_name]
     dict with setup {}
     lassign [kopje::arcs::threestate_deck $pad $corner $netlist $ports $model OUT OE_N $pad_pin \
-        $threestate_states $threestate_step $threestate_pull] deck plan
+        $fixed_ports $threestate_states $threestate_step $threestate_pull] deck plan
     set result [kopje::pool::run $deck -temp [dict get $corner temp] \
         -label "$name three-state check $corner_name"]
     set data [kopje::spiceout::read_table [dict get $result tables threestate]]

@@ -27,11 +27,7 @@ proc kopje::sta::dcalc {liberty cell from to transition load folder} {
     puts $channel "report_dcalc -from \[get_pins dut/$from\] -to \[get_pins dut/$to\] -digits 6"
     close $channel
 
-    set output [exec sta -no_splash -exit $script 2>@1]
-    set channel [open [file join $folder dcalc.log] w]
-    puts $channel $output
-    close $channel
-    return [parse_dcalc $output $from $to]
+    return [parse_dcalc [run $script] $from $to]
 }
 
 # a pin name as a literal in a regular expression, brackets of bus bits too
@@ -39,13 +35,31 @@ proc kopje::sta::quote {name} {
     return [regsub -all {[][\\^$.|?*+(){}]} $name {\\&}]
 }
 
-# rise and fall sections of report_dcalc: delay, slew and total load
-proc kopje::sta::parse_dcalc {output from to} {
+# Run an OpenSTA script, keep its output beside it as SCRIPT.log, and fail
+# on a non-zero exit or on any error or warning it prints.
+proc kopje::sta::run {script} {
+    set failed [catch {exec sta -no_splash -exit $script 2>@1} output]
+    set channel [open [file rootname $script].log w]
+    puts $channel $output
+    close $channel
+    if {$failed} {
+        error "OpenSTA failed on $script: $output"
+    }
+    complaints $output
+    return $output
+}
+
+proc kopje::sta::complaints {output} {
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*(error|warning)\M} $line]} {
             error "OpenSTA complained: [string trim $line]"
         }
     }
+}
+
+# rise and fall sections of report_dcalc: delay, slew and total load
+proc kopje::sta::parse_dcalc {output from to} {
+    complaints $output
     set result [dict create]
     set edge ""
     set seen {}
@@ -96,14 +110,7 @@ proc kopje::sta::pin_capacitance {liberty cell pin folder} {
     puts $channel "read_liberty {[file normalize $liberty]}"
     puts $channel "puts \"capacitance \[get_property \[get_lib_pins */$cell/$pin\] capacitance\]\""
     close $channel
-    if {[catch {exec sta -no_splash -exit $script 2>@1} output]} {
-        error "OpenSTA failed on $script: $output"
-    }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*(error|warning)\M} $line]} {
-            error "OpenSTA complained: [string trim $line]"
-        }
-    }
+    set output [run $script]
     if {![regexp -line {^capacitance (\S+)$} $output -> value] || ![string is double -strict $value]} {
         error "OpenSTA gave no capacitance for $cell/$pin"
     }
