@@ -2,7 +2,7 @@
 PAD ?= gpiov2
 TCLSH ?= tclsh
 
-.PHONY: setup views check clean
+.PHONY: setup views check release clean
 
 # Debian packages, installed where missing (the EDA tools and the process
 # kits come with the machine)
@@ -10,6 +10,7 @@ setup:
 	@command -v $(TCLSH) >/dev/null || { apt-get update -qq && apt-get install -y -qq tcl8.6 tcllib; }
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
 	@command -v sha256sum >/dev/null || { apt-get update -qq && apt-get install -y -qq coreutils; }
+	@command -v magic >/dev/null || { apt-get update -qq && apt-get install -y -qq magic; }
 
 # the main job on a pad: prepared netlist, corner table, Liberty sample
 views: setup
@@ -18,6 +19,14 @@ views: setup
 # unit tests; the last line reads "N passed, N failed"
 check: setup
 	$(TCLSH) tests/all.tcl
+
+# the release run: the CI sample's load axis refined again (its grid is
+# committed under views/), the reduction comparison, and signoff's release
+# configuration, which passes only with signoff/pending empty
+release: setup
+	$(TCLSH) bin/kopje liberty $(PAD) ss_ss_100C_1v60_1v65 strong_fast refine
+	$(TCLSH) bin/kopje reduction $(PAD)
+	signoff run signoff/release.toml --release
 
 clean:
 	rm -rf build

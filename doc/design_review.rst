@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The plan had one design review before design work began, and a second review of
-the plan added three cases. This table keeps each finding with what we did
+The plan had one design review before design work began, a second review of
+the plan added three cases (R2.1 to R2.3), and a review of the change to the
+extracted netlist added findings 10 to 13. This table keeps each finding with what we did
 about it and the test or run that covers it. A row whose cover belongs to a
 part not built yet names that part, and that part stands in
 ``signoff/pending``.
@@ -86,11 +87,17 @@ part not built yet names that part, and that part stands in
        the input buffer's capacitance steps at its trip point, and both are
        half the kit's pin capacitance because the bond pad is missing.
      - medium
-     - The AC and charge runs disable the input buffer, and the bond pad is
-       to be extracted from the kit layout. Until then the shortfall stands
-       in ``signoff/pending`` (``kopje:netlist:gpiov2/bond_pad``).
-     - The waveform part (C_comp against the AC figure) and the bond-pad
-       extraction run.
+     - The AC and charge runs disable the input buffer. The bond-pad half
+       of the finding came from the schematic, where
+       ``sky130_fd_io__com_pad`` is an empty subcircuit because the bond pad
+       has no device, only metal. The kit layout of the top cell already
+       holds the bond pad (``sky130_fd_io__overlay_gpiov2_m4`` places
+       ``sky130_fd_io__top_gpio_pad`` with its ``sky130_fd_pr__padplhp``),
+       so the extraction that is now characterised carries its capacitance
+       and no bond-pad cell is added. The pending row for a separate
+       bond-pad extraction is gone.
+     - The waveform part (C_comp against the AC figure). The extraction's
+       PAD capacitance is in ``doc/netlist.rst``.
    * - 9
      - ngspice start-up. Without ``ngbehavior=hsa`` the models load with
        warnings and the pulldown reads 1% low, and the cache key could not
@@ -133,3 +140,50 @@ part not built yet names that part, and that part stands in
      - ``bin/kopje check lookup gpiov2`` in CI: one OpenSTA lookup at a 2 pF
        board load and an OUT transition between grid points, against
        ngspice with 2 pF outside the pad, within 5% or 2 ps.
+   * - 10
+     - signoff's arcs rerun puts the whole load index outside the pad,
+       while our index counts PAD's written capacitance, as OpenSTA and the
+       kit's own index do. With about 2.07 pF on PAD the two differ at every
+       CI point, so a correct table fails signoff over most of the range.
+     - high
+     - The arcs items stand in ``signoff/pending`` as ``tool:`` rows with
+       what was measured, and the lookup check stands in for them and gates
+       CI. It checks both edges at the lightest grid point, at the midpoint
+       of every load interval where a table's slope changes by more than a
+       factor of two, and at one point between input transitions, each
+       within 5% or 2 ps.
+     - ``bin/kopje check lookup gpiov2`` in ``.ci/run``, which prints its
+       point list; the point selection in ``tests/lookup.test``.
+   * - 11
+     - The C_comp cross-check. On the extraction charge over swing gives
+       2.07 pF and AC at VDDIO/2 1.89 pF, because junction capacitance falls
+       with reverse bias, so a 5% rule fails correct data.
+     - high
+     - Charge over swing is compared with the AC capacitance averaged over
+       bias points across the same swing, INP_DIS high in both, within 5%.
+     - The waveform part (C_comp against the swing-averaged AC figure); it
+       stands in ``signoff/pending`` (``kopje:ccomp:gpiov2/strong_fast/1v8``).
+   * - 12
+     - The CI budget on the extraction. With every capacitor kept a
+       transient takes several times the schematic's, and signoff stops an
+       ngspice session at 30 minutes unless ``patience`` is raised.
+     - high
+     - The characterised netlist is a reduction of the extraction, kept only
+       within 2% of the full extraction on delay and slew at 0.01 pF and
+       15 pF outside and at no more than the schematic's run time. The
+       comparison runs under ``signoff/release.toml``. The budget is rebuilt
+       from a timed two-core run.
+     - ``bin/kopje reduction gpiov2`` (the ``reduction`` bench of
+       ``signoff/release.toml``), its report in ``doc/netlist.rst``, and the
+       timed run in ``doc/ci_budget.rst``.
+   * - 13
+     - C_comp's min and max. IBIS 3.2 orders every subparameter other than
+       the I-V and V-t data by magnitude, and on the extraction C_comp is
+       largest at the slow corner, so the weak-corner rule would write the
+       largest value under min.
+     - low
+     - C_comp's min and max hold the smallest and largest values, each with
+       a comment naming its corner, and the min/max test holds it to
+       min <= typ <= max.
+     - The I-V part (the min/max test) and the IBIS reader; both stand in
+       ``signoff/pending``.

@@ -5,11 +5,14 @@ The Liberty view holds one cell, ``sky130_fd_io__top_gpiov2``, at one corner
 per file. Today it carries the OUT-to-PAD combinational arc of the strong
 push-pull fast mode (DM=110, SLOW=0) at ``ss_ss_100C_1v60_1v65``, with the
 ``when`` condition written the kit's way (``!OE_N & DM[2] & DM[1] & !DM[0] &
-!SLOW``). Every figure comes from our ngspice runs on the prepared netlist
-with the combined sky130 library. The kit's shipped Liberty of the same
-corner is read for its operating conditions and its header conventions
-only: the delay and slew thresholds (50%, 20% and 80%), the slew derate
-(1.0) and the units.
+!SLOW``). Every figure comes from our ngspice runs on the characterised
+netlist, the reduced capacitance-only extraction of the kit layout
+(``doc/netlist.rst``), with the combined sky130 library and KLU. The kit's
+shipped Liberty of the same corner is read for its operating conditions and
+its header conventions only: the delay and slew thresholds (50%, 20% and
+80%), the slew derate (1.0) and the units. Before any run the pad's ties and
+rails are held to the kit file's pin conditions and related supplies, and a
+departure that the tie's reason does not state stops the run.
 
 How a table entry is measured
 -----------------------------
@@ -30,18 +33,25 @@ adds the capacitance of a bidirect pin to its own net: with a 0.6 pF PAD pin
 and ``set_load 5`` on the port, ``report_net`` lists 5.60 pF and
 ``report_dcalc`` looks the table up at 5.60 pF. So each table point is
 simulated with the index less the PAD capacitance outside the pad, and the
-grid starts at 1 pF, above the pad's own 0.596 pF. The kit's tables follow
+grid starts just above the pad's own capacitance. The kit's tables follow
 the same rule, since their first load is the pin capacitance plus 0.01 pF.
 
 The grid
 --------
 
-The CI grid starts as 0.1, 0.5 and 1.5 ns by 1, 5 and 20 pF. The load axis
-is then refined: the midpoint of each interval is simulated, and where the
-straight-line lookup departs from it by more than 2% in any of the four
-tables, the midpoint joins the grid. At most eight points may be added. At
-this corner the transition bends sharply below 2 pF, and the refined load
-index is 1, 1.5, 1.75, 2, 3, 5, 8.75, 12.5 and 20 pF.
+The slew axis is 0.1, 0.5 and 1.5 ns. The load axis is refined in the
+release run (``kopje liberty gpiov2 ss_ss_100C_1v60_1v65 strong_fast
+refine``). It starts at the PAD capacitance plus 0.01 pF, rounded up to
+0.01 pF, then 5 and 20 pF. The midpoint of each interval is simulated, and
+where the straight-line lookup departs from it by more than 2% in any of the
+four tables, the midpoint joins the grid. At most eight points may be added.
+The refined axis is written to
+``build/views/gpiov2/grid_strong_fast_ss_ss_100C_1v60_1v65.tcl`` and
+committed under ``views/gpiov2/``. CI characterises on the committed grid
+without refining again, and stops if the grid no longer starts above the
+measured PAD capacitance or was refined for a PAD capacitance more than 2%
+away from it. At this corner the refined load index is 2.08, 2.81, 3.54,
+5, 8.75, 12.5 and 20 pF, so CI runs seven delay decks.
 
 Pin capacitance
 ---------------
@@ -49,7 +59,12 @@ Pin capacitance
 Every input pin and the pad are measured by charge over swing. Each pin
 is ramped up and back down over 10 ns while the others rest, and the charge
 of the down ramp is subtracted from that of the up ramp, which removes the
-static current. The pad is measured with its driver off (OE_N high).
+static current. The pad is measured with its driver off (OE_N high) in both
+states of the input buffer. The file writes the figure with the buffer
+enabled (INP_DIS low), because the OUT-to-PAD runs hold INP_DIS low, so the
+index less the written capacitance is exactly the load each run had
+outside the pad. The figure with the buffer disabled is reported beside
+it.
 
 Checks that stand in for signoff
 --------------------------------
@@ -58,61 +73,88 @@ Two of signoff's checks cannot judge this pad, and each has a row starting
 with ``tool:`` in ``signoff/pending``. One of our own checks stands in for
 each, runs in CI, and fails CI when it misses.
 
-- signoff's arcs rerun places the whole load index outside the pad. Where
-  the 0.6 pF pad is a large share of the load, it therefore compares our
-  table at total load X with a simulation at X plus 0.6 pF.
-  ``bin/kopje check lookup gpiov2`` lets OpenSTA look the written table up
-  at a board load of 1 pF (slew 0.5 ns) and of 2 pF (slew 0.3 ns), and runs
-  ngspice with that board load outside the pad. All eight figures must
-  agree within 5% or 2 ps.
+- signoff's arcs rerun places the whole load index outside the pad, so it
+  compares our table at total load X with a simulation at X plus the pad's
+  2.07 pF. ``bin/kopje check lookup gpiov2`` reads the written tables, lets
+  OpenSTA look them up at board loads, and runs ngspice with that board
+  load outside the pad, for both edges. Its points are the lightest grid
+  point, the midpoint of every load interval next to a place where a
+  table's slope changes by more than a factor of two, and one point between
+  input transitions (the middle of the last slew and load intervals). Every
+  figure must agree within 5% or 2 ps.
 - signoff's logic check pulls a disabled output through a conductance whose
   product with the step time is fixed (12.4 uS over a 20 ns window). That
-  pull moves the pad's 0.6 pF by only a third of VDDIO, so a disabled pad
-  that follows it slowly is read as driven. ``bin/kopje check threestate
-  gpiov2`` pulls the pad through 10 kohm to each rail in 80 ns steps. The
-  pad must follow OUT against the pull while enabled, and follow the pull
-  while disabled, each step within 10% of VDDIO. The two steps that charge
-  the disabled pad from 0 V through the pull also give its capacitance by a
-  second method, the time to 63% over the resistance, which must lie within
-  10% of the PAD capacitance that the Liberty file writes.
+  pull moves the pad's capacitance by a small part of VDDIO, so a disabled
+  pad that follows it slowly is read as driven. ``bin/kopje check
+  threestate gpiov2`` pulls the pad through 10 kohm to each rail in 80 ns
+  steps. The pad must follow OUT against the pull while enabled, and follow
+  the pull while disabled, each step within 10% of VDDIO. The two steps
+  that charge the disabled pad from 0 V through the pull also give its
+  capacitance by a second method, the time to 63% over the resistance,
+  which must lie within 10% of the PAD capacitance that the file writes.
 
 Figures
 -------
 
-These figures come from ``bin/kopje liberty gpiov2 ss_ss_100C_1v60_1v65``
-and the two checks, run on 2026-12-20 from the commit that adds this page.
-The reports are in ``build/reports/gpiov2/``.
+These figures come from ``bin/kopje liberty gpiov2 ss_ss_100C_1v60_1v65
+strong_fast refine`` and the three checks, run on 2026-12-20 on the
+netlist of the commit that adds them. The reports are in
+``build/reports/gpiov2/``.
 
 .. list-table:: Pin capacitance, charge over swing
    :header-rows: 1
 
    * - Pin
      - fF
-   * - PAD (driver off)
-     - 595.8
+   * - PAD (driver off, INP_DIS low), written
+     - 2066.8
+   * - PAD (driver off, INP_DIS high)
+     - 2035.5
    * - OUT
-     - 10.91
+     - 43.1
    * - OE_N
-     - 8.62
-   * - DM[2], DM[1], DM[0], SLOW
-     - 3.53 each
+     - 27.1
+   * - DM[2], DM[1], DM[0]
+     - 7.28, 6.27, 10.01
+   * - SLOW
+     - 17.6
 
-signoff's arcs check measured OUT at 10.91 fF and OE_N at 8.62 fF in its
-own runs. The three-state check's charging time gives the disabled pad
-575.3 fF and 574.5 fF (-3.4% and -3.6%); the input buffer's capacitance steps
-at its trip point, so the two methods weigh the swing differently. The PAD figure lacks the bond pad, because
-``sky130_fd_io__com_pad`` is empty in the kit netlist, and the kit's
-Liberty gives 1.20 pF at this corner.
+The three-state check's charging time gives the disabled pad 2055.2 fF at
+both steps (-0.57% against the written figure). The full extraction gives
+2047.4 fF by charge over swing (``bin/kopje check extraction gpiov2``,
+-0.95%), and the extracted capacitors on PAD alone come to 580.4 fF, so
+about three quarters of the pad's capacitance is device junctions. The
+kit's Liberty writes 1.20 pF at this corner. We report the difference and
+do not correct for it.
 
-.. list-table:: Lookup check, OpenSTA against ngspice
+.. list-table:: Lookup check, OpenSTA against ngspice (worst of four figures)
    :header-rows: 1
 
    * - Board load, OUT slew
+     - Why the point
      - Worst figure
      - Error
-   * - 1 pF, 0.5 ns
-     - fall transition
-     - -0.96%
-   * - 2 pF, 0.3 ns
+   * - 0.013 pF, 0.1 ns
+     - lightest grid point
+     - all
+     - 0.00%
+   * - 1.108 pF, 0.5 ns
+     - rise transition bends at 3.54 pF
      - rise transition
-     - -1.52%
+     - -1.84%
+   * - 2.203 pF, 0.5 ns
+     - rise transition bends at 3.54 pF
+     - rise transition
+     - -0.99%
+   * - 4.808 pF, 0.5 ns
+     - rise transition bends at 8.75 pF
+     - rise delay
+     - -1.84%
+   * - 8.558 pF, 0.5 ns
+     - rise transition bends at 8.75 pF
+     - rise transition
+     - -0.62%
+   * - 14.183 pF, 1.0 ns
+     - between input transitions
+     - fall transition
+     - +1.33%

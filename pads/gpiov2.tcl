@@ -6,8 +6,9 @@ pad gpiov2 {
     supplies {VDDIO vddio VDDIO_Q vddio VDDA vddio VSWITCH vddio VCCD vccd VCCHIB vccd
               VSSIO 0 VSSIO_Q 0 VSSA 0 VSSD 0}
 
-    ties     {ENABLE_H vddio HLD_H_N vddio ENABLE_VDDA_H vddio ENABLE_VDDIO vccd
-              ENABLE_INP_H 0 ENABLE_VSWITCH_H 0 HLD_OVR 0 IB_MODE_SEL 0 VTRIP_SEL 0
+    # A high tie names the supply that the kit relates its pin to.
+    ties     {ENABLE_H VDDIO HLD_H_N VDDIO ENABLE_VDDA_H VDDA ENABLE_VDDIO VCCHIB
+              ENABLE_VSWITCH_H VSWITCH ENABLE_INP_H 0 HLD_OVR 0 IB_MODE_SEL 0 VTRIP_SEL 0
               ANALOG_EN 0 ANALOG_POL 0 ANALOG_SEL 0}
 
     reasons {
@@ -16,7 +17,7 @@ pad gpiov2 {
         ENABLE_VDDA_H    "The analog mux's VDDA-domain level shifter is out of reset, as in the kit's Liberty conditions, and ANALOG_EN low keeps the mux off."
         ENABLE_VDDIO     "The input buffer's VCCHIB-domain level shifter is enabled so that IN follows the pad."
         ENABLE_INP_H     "It sets the input buffer only while ENABLE_H is low, and with ENABLE_H high INP_DIS controls the buffer."
-        ENABLE_VSWITCH_H "The analog mux's VSWITCH-domain level shifter is held in reset, which keeps the unused mux off just as the kit's Liberty conditions (ENABLE_VSWITCH_H high, ANALOG_EN low) do."
+        ENABLE_VSWITCH_H "The analog mux's VSWITCH-domain level shifter is out of reset, as in the kit's Liberty conditions, and ANALOG_EN low keeps the mux off."
         HLD_OVR          "The hold override only acts while HLD_H_N is low, so it is left off."
         IB_MODE_SEL      "The input buffer is referenced to VDDIO, which suits 1.8 V inputs at VDDIO 1.8 V."
         VTRIP_SEL        "The input buffer uses its CMOS trip points, a fixed fraction of VDDIO, rather than the LVTTL ones."
@@ -31,7 +32,7 @@ pad gpiov2 {
     pad      PAD
 
     # related power and ground of each pin that a view lists
-    rails    {OUT {VCCHIB VSSD} OE_N {VCCHIB VSSD} INP_DIS {VCCHIB VSSD} IN {VCCHIB VSSD}
+    rails    {OUT {VCCHIB VSSD} OE_N {VCCHIB VSSD} INP_DIS {VCCD VSSD} IN {VCCHIB VSSD}
               DM {VCCD VSSD} SLOW {VCCD VSSD} PAD {VDDIO VSSIO}}
 
     # DM 110 selects the strong push-pull driver

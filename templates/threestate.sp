@@ -4,6 +4,7 @@
 .temp {TEMP}
 .option seed=1
 .option method=gear reltol=1e-4 abstol=1e-12 gminsteps=20 srcsteps=20
+.option {SOLVER}
 
 * supplies, ties and drive mode
 {SUPPLIES}

@@ -181,6 +181,112 @@ test corners-header-17 {every shipped gpiov2 header reads} -body {
     set failed
 } -result {}
 
+# pin facts
+
+set pins_lib pins/padx_tt_tt_025C_1v80_1v80.lib
+
+proc pin_facts {path} {
+    kopje::corners::pin_facts $path padx_cell
+}
+
+test corners-pins-1 {the kit's gpiov2 pins and conditions at ss_ss_100C_1v60_1v65} -body {
+    set facts [kopje::corners::pin_facts \
+        [kopje::kit::path io_lib ${stem}_ss_ss_100C_1v60_1v65.lib] $stem]
+    set pins [dict get $facts pins]
+    set conditions [dict get $facts conditions]
+    list [dict get $facts cell] [dict size $pins] [llength $conditions] \
+        [dict get $pins INP_DIS] [dict get $pins DM] [dict get $pins ENABLE_VSWITCH_H] \
+        [dict get [lindex $conditions 1] group] [dict get [lindex $conditions 1] line] \
+        [dict get [lindex $conditions 1] levels ENABLE_H] \
+        [dict get [lindex $conditions 1] levels ENABLE_VSWITCH_H] \
+        [dict size [dict get [lindex $conditions 1] levels]]
+} -result [list $stem 30 18 {power VCCD ground VSSD} {power VCCD ground VSSD} \
+    {power VSWITCH ground VSSA} lkgGroup2 157 0 1 20]
+
+test corners-pins-2 {pins of our own file, with a bus bit taking the bus's supplies} -body {
+    set pins [dict get [pin_facts [file join $cases $pins_lib]] pins]
+    list [dict keys $pins] [dict get $pins DM\[1\]] [dict get $pins PAD] [dict get $pins NC]
+} -result {{DM {DM[1]} {DM[0]} EN HOLD_N SLEEP MODE TEST LOCK A Y PAD NC} {power VDD ground VSS} {power VIO ground VSSIO} {power {} ground {}}}
+
+test corners-pins-3 {the conditions of our own file skip the default leakage and pin timing} -body {
+    set result {}
+    foreach condition [dict get [pin_facts [file join $cases $pins_lib]] conditions] {
+        lappend result [dict get $condition group] [dict get $condition levels]
+    }
+    set result
+} -result {lkgGroup1 {EN 1 HOLD_N 1 SLEEP 1 MODE 1 TEST 1 LOCK 0 A 1} lkgGroup2 {EN 1 HOLD_N 0 SLEEP 1 MODE 1 TEST 1 LOCK 0 A 0} lkgGroup3 {EN 1 HOLD_N 0 SLEEP 1 MODE 0 TEST 1 LOCK 0} lkgGroup4 {EN 0 HOLD_N 0 SLEEP 1 MODE 0 TEST 1 LOCK 0}}
+
+test corners-pins-4 {parentheses, *, spaces and a trailing ' read the same} -body {
+    set path [variant $pins_lib pins spelled.lib \
+        {{"EN & !HOLD_N & SLEEP & !MODE & TEST & !LOCK"} {"( EN & HOLD_N' ) * SLEEP !MODE TEST & LOCK'"}}]
+    dict get [lindex [dict get [pin_facts $path] conditions] 2] levels
+} -result {EN 1 HOLD_N 0 SLEEP 1 MODE 0 TEST 1 LOCK 0}
+
+test corners-pins-5 {a condition with an or fails} -body {
+    pin_facts [variant $pins_lib pins or.lib {{EN & HOLD_N & SLEEP} {EN | HOLD_N & SLEEP}}]
+} -returnCodes error -match glob -result {*or.lib line 25: when "EN | HOLD_N & SLEEP & MODE & TEST & !LOCK & A" is not a conjunction of pin levels}
+
+test corners-pins-6 {a negated group fails} -body {
+    pin_facts [variant $pins_lib pins group.lib {{!EN & !HOLD_N} {!(EN & HOLD_N)}}]
+} -returnCodes error -match glob -result {*group.lib line 37: when "!(EN & HOLD_N) & SLEEP & !MODE & TEST & !LOCK" is not a conjunction of pin levels}
+
+test corners-pins-7 {a pin at both levels in one condition fails} -body {
+    pin_facts [variant $pins_lib pins both.lib {{!LOCK & A"} {!LOCK & LOCK"}}]
+} -returnCodes error -match glob -result {*both.lib line 25: when "* & !LOCK & LOCK" gives LOCK both levels}
+
+test corners-pins-8 {a garbled term fails} -body {
+    pin_facts [variant $pins_lib pins term.lib {{EN & !HOLD_N & SLEEP & MODE} {EN & !!HOLD_N & SLEEP & MODE}}]
+} -returnCodes error -match glob -result {*term.lib line 29: when "*" has a garbled term "!!HOLD_N"}
+
+test corners-pins-9 {a condition given twice in one group fails} -body {
+    pin_facts [variant $pins_lib pins twice.lib {{value : "3.0";} {when : "EN";}}]
+} -returnCodes error -match glob -result {*twice.lib line 34: leakage_power gives when twice}
+
+test corners-pins-10 {a pin given twice fails} -body {
+    pin_facts [variant $pins_lib pins pin_twice.lib {{pin (LOCK)} {pin (MODE)}}]
+} -returnCodes error -match glob -result {*pin_twice.lib line 93: cell padx_cell gives pin MODE twice}
+
+test corners-pins-11 {a related pin given twice fails} -body {
+    pin_facts [variant $pins_lib pins related.lib {{"output";} {"output"; related_power_pin : "VDD";}}]
+} -returnCodes error -match glob -result {*related.lib line 106: pin Y gives related_power_pin twice}
+
+test corners-pins-12 {a file without conditions fails} -body {
+    pin_facts [variant $pins_lib pins no_conditions.lib {{when :} {comment :}}]
+} -returnCodes error -match glob -result {*no_conditions.lib: cell padx_cell has no leakage_power group with a when condition}
+
+test corners-pins-13 {an unknown cell fails with the cells the file holds} -body {
+    kopje::corners::pin_facts [file join $cases $pins_lib] nocell
+} -returnCodes error -match glob -result {*padx_tt_tt_025C_1v80_1v80.lib: no cell nocell; the file holds: padx_cell}
+
+test corners-pins-14 {a file cut short fails} -body {
+    pin_facts [variant $pins_lib pins cut.lib {"\t\}\n\}\n" "\t\}\n"}]
+} -returnCodes error -match glob -result {*cut.lib: the file ends inside a group}
+
+test corners-pins-15 {text after the library group fails} -body {
+    pin_facts [variant $pins_lib pins after.lib {"\t\}\n\}\n" "\t\}\n\}\n\}\n"}]
+} -returnCodes error -match glob -result {*after.lib line 124: text after the library group}
+
+test corners-pins-16 {a file that is not Liberty fails} -body {
+    pin_facts [file join $cases table garbled.tcl]
+} -returnCodes error -match glob -result {*garbled.tcl line *: expected the library group, found *}
+
+test corners-pins-17 {a missing file fails} -body {
+    pin_facts [file join $cases pins none.lib]
+} -returnCodes error -match glob -result {Liberty file not found: *none.lib}
+
+test corners-pins-18 {a pin attribute without its semicolon fails} -body {
+    pin_facts [file join $cases pins garbled.lib]
+} -returnCodes error -match glob -result {*garbled.lib line 9: attribute direction has a garbled value*}
+
+test corners-pins-19 {an empty condition fails} -body {
+    pin_facts [variant $pins_lib pins empty.lib {{"!EN & !HOLD_N & SLEEP & !MODE & TEST & !LOCK"} {""}}]
+} -returnCodes error -match glob -result {*empty.lib line 37: when "" names no pin}
+
+test corners-pins-20 {a cell given twice fails} -body {
+    pin_facts [variant $pins_lib pins cells.lib \
+        [list "cell (\"padx_cell\") \{" "cell (padx_cell) \{ \} cell (\"padx_cell\") \{"]]
+} -returnCodes error -match glob -result {*cells.lib line 18: cell padx_cell is given twice}
+
 # shipped corners
 
 test corners-shipped-1 {ss_ss_100C_1v60_1v65 is simulated at ss, 100 C, 1.60 V and 1.65 V} -body {

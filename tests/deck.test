@@ -120,7 +120,7 @@ test deck-instance-1 {gpiov2 strong_fast nodes} -body {
         lappend result [dict get $nodes $port]
     }
     list [lindex $line 0] [lindex [regexp -all -inline {\S+} $line] end] $result
-} -result {Xgpiov2 sky130_fd_io__top_gpiov2 {vddio vccd 0 vddio vccd 0 vccd vccd 0 0 out pad in open_amuxbus_a open_tie_lo_esd}}
+} -result {Xgpiov2 sky130_fd_io__top_gpiov2 {vddio vccd 0 vddio vccd vddio vccd vccd 0 0 out pad in open_amuxbus_a open_tie_lo_esd}}
 
 test deck-instance-2 {gpiov2 strong_slow sets SLOW high} -body {
     set ports [gpiov2_ports]

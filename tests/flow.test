@@ -97,4 +97,99 @@ test flow-4.2 {a check at a corner the kit does not ship fails clearly} -body {
     kopje::flow::check_setup [kopje::pad::find gpiov2] tt_tt_025C_1v80_1v80
 } -returnCodes error -match glob -result {*tt_tt_025C_1v80_1v80*}
 
+# committed grids
+set flow_cases [file join [file dirname [file normalize [info script]]] cases flow]
+
+test flow-5.1 {a committed grid reads back} -body {
+    kopje::flow::read_grid [file join $flow_cases grid_good.tcl]
+} -result {index_1 {0.1 0.5 1.5} index_2 {2.08 3.54 5 12.5 20} pad_capacitance 2.06685}
+
+foreach {number name message} {
+    2 grid_not_increasing {*index_2 does not increase*}
+    3 grid_no_capacitance {*gives no pad_capacitance*}
+    4 grid_unknown_line {*grid_unknown_line.tcl:4: unreadable grid line "slews 3"*}
+    5 grid_not_number {*index_2 holds "5p", not a positive number*}
+    6 grid_twice {*grid_twice.tcl:3: index_2 is given twice*}
+    7 grid_unbraced {*index_1 must be a braced list*}
+    8 grid_missing {*grid file not found*}
+} {
+    test flow-5.$number "a damaged grid file fails: $name" -body {
+        kopje::flow::read_grid [file join $flow_cases $name.tcl]
+    } -returnCodes error -match glob -result $message
+}
+
+# resolve the ci grid of a pad whose views folder holds only CASE as its grid
+proc committed_grid {case capacitance} {
+    set root [file join [tcltest::configure -tmpdir] flow_grid]
+    file delete -force $root
+    file mkdir [file join $root views gridpad]
+    file copy [file join $::flow_cases $case.tcl] \
+        [file join $root views gridpad grid_strong_fast_ss_ss_100C_1v60_1v65.tcl]
+    set saved [info body kopje::flow::project_root]
+    proc kopje::flow::project_root {} [list return $root]
+    try {
+        return [kopje::flow::resolve_grid [dict create name gridpad] ss_ss_100C_1v60_1v65 \
+            strong_fast ci $capacitance]
+    } finally {
+        proc kopje::flow::project_root {} $saved
+        file delete -force $root
+    }
+}
+
+test flow-5.9 {the refinement grid starts a board load above the pad} -body {
+    set pad [dict create name gridpad]
+    list [dict get [kopje::flow::resolve_grid $pad ss strong_fast refine 2.06685] index_2] \
+        [dict get [kopje::flow::resolve_grid $pad ss strong_fast refine 2.07] index_2] \
+        [dict get [kopje::flow::resolve_grid $pad ss strong_fast refine 4.995] index_2]
+} -result {{2.08 5 20} {2.08 5 20} {5.01 20}}
+
+test flow-5.10 {the committed grid is taken as it stands} -body {
+    committed_grid grid_good 2.06685
+} -result {index_1 {0.1 0.5 1.5} index_2 {2.08 3.54 5 12.5 20} pad_capacitance 2.06685 refine 0}
+
+test flow-5.11 {a committed grid that starts at the pad's capacitance fails} -body {
+    committed_grid grid_good 2.08
+} -returnCodes error -match glob -result {*starts at 2.08 pF, not above the pad's own 2.0800 pF*}
+
+# 2% of 2.06685 pF is 0.041337 pF
+foreach {number case capacitance verdict} {
+    12 grid_good 2.0254 stale
+    13 grid_good 2.0256 taken
+    14 grid_high 2.1081 taken
+    15 grid_high 2.1082 stale
+} {
+    test flow-5.$number "a committed grid refined for another pad capacitance ($capacitance pF)" -body {
+        if {[catch {committed_grid $case $capacitance} message]} {
+            if {[string match "*refined for a pad capacitance of 2.06685 pF, and the pad now\
+                    measures $capacitance pF*" $message]} {
+                return stale
+            }
+            return $message
+        }
+        return taken
+    } -result $verdict
+}
+
+# solver and run time
+test flow-6.1 {an unknown matrix solver fails} -body {
+    kopje::arcs::common_fields {} {process ss temp 100} netlist.spice title nosolver
+} -returnCodes error -match glob -result {unknown matrix solver nosolver*}
+
+test flow-6.2 {a log that names the solver asked for passes, in both orders} -body {
+    list [kopje::flow::solver_used [dict create log [file join $flow_cases klu.log]] klu] \
+        [kopje::flow::solver_used [dict create log [file join $flow_cases sparse.log]] sparse]
+} -result {{} {}}
+
+test flow-6.3 {a log that names the other solver fails} -body {
+    kopje::flow::solver_used [dict create log [file join $flow_cases klu.log]] sparse
+} -returnCodes error -match glob -result {*does not show the sparse solver in use*}
+
+test flow-6.4 {a run time is read from the cache entry} -body {
+    kopje::flow::run_seconds [dict create entry [file join $flow_cases cache_good]]
+} -result 38.9
+
+test flow-6.5 {a cache entry without a run time fails} -body {
+    kopje::flow::run_seconds [dict create entry [file join $flow_cases cache_no_seconds]]
+} -returnCodes error -match glob -result {*records no run time}
+
 cleanupTests

@@ -44,11 +44,12 @@ proc bias_table {text} {
     return $table
 }
 
-# port -> value that the description asks of signoff
+# port -> value that the description asks of signoff, where a tie that
+# names a supply takes that supply's node
 proc bias_expected {pad model} {
     set expected [dict create]
-    foreach key {supplies ties} {
-        dict for {port node} [dict get $pad $key] {
+    foreach {key nodes} [list supplies [dict get $pad supplies] ties [kopje::pad::tie_nodes $pad]] {
+        dict for {port node} $nodes {
             if {![dict exists $::signoff_nodes $node]} {
                 error "$key gives $port the node $node, which signoff has no value for"
             }
@@ -117,6 +118,10 @@ proc disagreements {text} {
 
 test signoff-bias-1 {ci.toml's bias agrees with gpiov2 strong_fast} -body {
     disagreements $ci_text
+} -result {}
+
+test signoff-bias-1.1 {release.toml's bias agrees with gpiov2 strong_fast} -body {
+    disagreements [read_text [file join $project signoff release.toml]]
 } -result {}
 
 test signoff-bias-2 {every gpiov2 port but the Liberty inputs has a bias entry} -body {
@@ -204,8 +209,26 @@ test signoff-parse-6 {a missing configuration file fails} -body {
 
 test signoff-parse-7 {a pad node signoff has no value for fails} -body {
     set pad $gpiov2
-    dict set pad ties ENABLE_H vbat
+    dict set pad supplies VDDIO_Q vbat
     bias_expected $pad strong_fast
-} -returnCodes error -result {ties gives ENABLE_H the node vbat, which signoff has no value for}
+} -returnCodes error -result {supplies gives VDDIO_Q the node vbat, which signoff has no value for}
+
+# ties that name a supply
+
+test signoff-tie-1 {a tie that names a supply takes that supply's value} -body {
+    set expected [bias_expected $gpiov2 strong_fast]
+    list [dict get $gpiov2 ties ENABLE_VSWITCH_H] [dict get $expected ENABLE_VSWITCH_H] \
+        [dict get $gpiov2 ties ENABLE_VDDIO] [dict get $expected ENABLE_VDDIO]
+} -result {VSWITCH vddio VCCHIB vdd}
+
+test signoff-tie-2 {a tie follows its supply to another node} -body {
+    set pad $gpiov2
+    dict set pad supplies VSWITCH vccd
+    bias_disagreements $ci_text $pad strong_fast $gpiov2_ports
+} -result {{bias sets ENABLE_VSWITCH_H to vddio, the pad gives vdd} {bias sets VSWITCH to vddio, the pad gives vdd}}
+
+test signoff-tie-3 {ENABLE_VSWITCH_H low fails} -body {
+    disagreements [altered $ci_text {ENABLE_VSWITCH_H = "vddio"} {ENABLE_VSWITCH_H = "0"}]
+} -result {{bias sets ENABLE_VSWITCH_H to 0, the pad gives vddio}}
 
 cleanupTests

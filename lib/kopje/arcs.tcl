@@ -263,13 +263,29 @@ proc kopje::arcs::pwl {points} {
     return [join $words]
 }
 
-# the header fields common to both templates
-proc kopje::arcs::common_fields {pad corner netlist title} {
+# ngspice's matrix solver for every deck. KLU gave the same delays as
+# Sparse 1.3 within 0.1% on the extraction (doc/netlist.rst) and runs the
+# reduced extraction at the schematic's cost.
+namespace eval kopje::arcs {
+    variable solvers {klu sparse}
+    variable solver klu
+}
+
+# the header fields common to every template
+proc kopje::arcs::common_fields {pad corner netlist title {solver ""}} {
+    variable solvers
+    if {$solver eq ""} {
+        set solver $kopje::arcs::solver
+    }
+    if {$solver ni $solvers} {
+        error "unknown matrix solver $solver (known: [join $solvers {, }])"
+    }
     return [dict create TITLE $title \
         MODELS [kopje::kit::path combined] \
         PROCESS [dict get $corner process] \
         NETLIST $netlist \
-        TEMP [dict get $corner temp]]
+        TEMP [dict get $corner temp] \
+        SOLVER $solver]
 }
 
 # pin capacitance
@@ -364,7 +380,7 @@ proc kopje::arcs::pin_capacitances {result plan} {
 # falling edge in every run. The load outside the pad is the index less
 # the pad pin's own capacitance, because OpenSTA adds that capacitance to
 # the net of a bidirect pin and looks the table up at the total.
-proc kopje::arcs::arc_deck {pad corner netlist ports model arc header grid total pin_capacitance window} {
+proc kopje::arcs::arc_deck {pad corner netlist ports model arc header grid total pin_capacitance window {solver ""}} {
     lassign [supply_sources $pad $corner] supplies voltages
     lassign $arc related pin
     set related_node [kopje::deck::node $related]
@@ -419,7 +435,8 @@ proc kopje::arcs::arc_deck {pad corner netlist ports model arc header grid total
     }
 
     set values [common_fields $pad $corner $netlist \
-        "[dict get $pad name] $related to $pin, [dict get $corner name], load [format %.4g $total] F"]
+        "[dict get $pad name] $related to $pin, [dict get $corner name], load [format %.4g $total] F" \
+        $solver]
     dict set values SUPPLIES $supplies
     dict set values INSTANCE $instance
     dict set values RELATED $related_node

@@ -4,7 +4,7 @@ package require kopje::kit
 package provide kopje::corners 0.1
 
 namespace eval kopje::corners {
-    namespace export shipped product find write read header
+    namespace export shipped product find write read header pin_facts
 
     # IBIS families, one corner per column
     variable families {
@@ -195,11 +195,9 @@ proc kopje::corners::unit_scale {path name value base} {
     return [expr {$count * [dict get $prefixes $prefix]}]
 }
 
-proc kopje::corners::header {path} {
-    variable percentages
-    variable numbers
-    variable units
-    variable prefixes
+# library name, with the scanner left inside the library group
+proc kopje::corners::open_library {path scanner} {
+    upvar 1 $scanner scan
     if {![file readable $path]} {
         error "Liberty file not found: $path"
     }
@@ -216,6 +214,16 @@ proc kopje::corners::header {path} {
     lassign [token scan] kind library
     expect scan )
     expect scan \{
+    return $library
+}
+
+proc kopje::corners::header {path} {
+    variable percentages
+    variable numbers
+    variable units
+    variable prefixes
+    set library [open_library $path scan]
+    set text $scan(text)
     set body [statements scan 1]
     set end [expr {$scan(cell) >= 0 ? $scan(cell) : $scan(position)}]
 
@@ -336,6 +344,151 @@ proc kopje::corners::header {path} {
     dict set result voltage_map $voltages
     dict set result text [string range $text 0 $end-1]
     return $result
+}
+
+# Pin facts of one cell
+
+# "A & !B" -> A 1 B 0
+proc kopje::corners::condition {path line when} {
+    if {[regexp {[|+^]|!\s*\(|\)\s*'} $when]} {
+        error "$path line $line: when \"$when\" is not a conjunction of pin levels"
+    }
+    set levels [dict create]
+    foreach term [regexp -all -inline {[^&*()\s]+} $when] {
+        if {![regexp {^(!?)([A-Za-z_][A-Za-z0-9_]*(?:\[[0-9]+\])?)('?)$} $term -> negated pin primed]
+                || ($negated ne "" && $primed ne "")} {
+            error "$path line $line: when \"$when\" has a garbled term \"$term\""
+        }
+        set level [expr {$negated eq "" && $primed eq ""}]
+        if {[dict exists $levels $pin] && [dict get $levels $pin] != $level} {
+            error "$path line $line: when \"$when\" gives $pin both levels"
+        }
+        dict set levels $pin $level
+    }
+    if {[dict size $levels] == 0} {
+        error "$path line $line: when \"$when\" names no pin"
+    }
+    return $levels
+}
+
+# related_power_pin and related_ground_pin of a pin or bus group, or the
+# defaults where the group gives none
+proc kopje::corners::related {path what body defaults} {
+    lassign $defaults power ground
+    set given {}
+    foreach statement $body {
+        lassign $statement kind name value line
+        if {$kind ne "simple" || $name ni {related_power_pin related_ground_pin}} {
+            continue
+        }
+        if {$name in $given} {
+            error "$path line $line: $what gives $name twice"
+        }
+        lappend given $name
+        if {$name eq "related_power_pin"} {
+            set power $value
+        } else {
+            set ground $value
+        }
+    }
+    return [list $power $ground]
+}
+
+# The pins of CELL with their related supplies, and the pin levels of
+# every leakage_power condition. A pin inside a bus takes the bus's
+# supplies unless it gives its own, and a leakage_power group without a
+# when is the cell's default and is skipped.
+proc kopje::corners::pin_facts {path cell} {
+    set library [open_library $path scan]
+    set body [statements scan 0]
+    lassign [token scan] kind value line
+    if {$kind ne "end"} {
+        error "$path line $line: text after the library group"
+    }
+
+    # the cell
+    set cells {}
+    set found {}
+    foreach statement $body {
+        lassign $statement kind name arguments line inner
+        if {$kind ne "group" || $name ne "cell"} {
+            continue
+        }
+        lappend cells [lindex $arguments 0]
+        if {[lindex $arguments 0] eq $cell} {
+            if {$found ne ""} {
+                error "$path line $line: cell $cell is given twice"
+            }
+            set found [list $inner]
+        }
+    }
+    if {$found eq ""} {
+        set holds [expr {[llength $cells] ? [join $cells {, }] : "no cells"}]
+        error "$path: no cell $cell; the file holds: $holds"
+    }
+
+    # pins and conditions
+    set pins [dict create]
+    set conditions {}
+    set groups {}
+    foreach statement [lindex $found 0] {
+        lassign $statement kind name arguments line inner
+        if {$kind ne "group"} {
+            continue
+        }
+        switch -- $name {
+            pin {
+                foreach pin $arguments {
+                    lappend groups $pin [related $path "pin $pin" $inner {{} {}}] $line
+                }
+            }
+            bus {
+                set bus [lindex $arguments 0]
+                set rails [related $path "bus $bus" $inner {{} {}}]
+                lappend groups $bus $rails $line
+                foreach member $inner {
+                    lassign $member kind name arguments line bits
+                    if {$kind eq "group" && $name eq "pin"} {
+                        foreach pin $arguments {
+                            lappend groups $pin [related $path "pin $pin" $bits $rails] $line
+                        }
+                    }
+                }
+            }
+            leakage_power {
+                set levels {}
+                foreach attribute $inner {
+                    lassign $attribute kind name value where
+                    if {$kind ne "simple" || $name ne "when"} {
+                        continue
+                    }
+                    if {$levels ne ""} {
+                        error "$path line $where: leakage_power gives when twice"
+                    }
+                    set levels [condition $path $where $value]
+                }
+                if {$levels ne ""} {
+                    lappend conditions [dict create group [lindex $arguments 0] line $line \
+                        levels $levels]
+                }
+            }
+        }
+    }
+    foreach {pin rails line} $groups {
+        if {[dict exists $pins $pin]} {
+            error "$path line $line: cell $cell gives pin $pin twice"
+        }
+        lassign $rails power ground
+        dict set pins $pin [dict create power $power ground $ground]
+    }
+    if {[dict size $pins] == 0} {
+        error "$path: cell $cell has no pin groups"
+    }
+    if {[llength $conditions] == 0} {
+        error "$path: cell $cell has no leakage_power group with a when condition"
+    }
+    return [dict create file [file normalize $path] library $library cell $cell \
+        pins $pins conditions $conditions]
 }
 
 # Corner names

@@ -193,3 +193,384 @@ proc kopje::liberty::when {levels} {
     }
     return [list [join $terms " & "] [join $sdf " & "]]
 }
+
+# Reader of the Liberty files that write produces. It parses the whole
+# file into statements, then reads one timing group and refuses anything
+# inside the groups on its way that the writer does not write.
+
+# A number as the writer prints it. A leading zero before more digits is
+# refused, because Tcl would read 010 as octal.
+proc kopje::liberty::is_number {word} {
+    return [regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
+}
+
+# Tokens {kind text line} of kind word, string or mark, the marks being
+# ( ) { } : ; and the comma. Comments and line continuations are dropped.
+proc kopje::liberty::tokens {path text} {
+    set pattern {/\*(?:[^*]|\*+[^*/])*\*+/|/\*|"[^"\n]*"|\\\n|[(){}:;,]|[^\s(){}:;,"\\/]+|\S}
+    set tokens {}
+    set line 1
+    set counted 0
+    foreach match [regexp -all -inline -indices $pattern $text] {
+        lassign $match start end
+        incr line [regexp -all {\n} [string range $text $counted [expr {$start - 1}]]]
+        set counted $start
+        set token [string range $text $start $end]
+        if {[string match {/\**\*/} $token] && [string length $token] >= 4} {
+            continue
+        } elseif {$token eq "/*"} {
+            error "liberty: $path line $line: comment not closed"
+        } elseif {$token eq "\\\n"} {
+            continue
+        } elseif {[string match {"*"} $token] && [string length $token] >= 2} {
+            lappend tokens [list string [string range $token 1 end-1] $line]
+        } elseif {$token eq "\""} {
+            error "liberty: $path line $line: string not closed on its line"
+        } elseif {$token in {( ) \{ \} : ; ,}} {
+            lappend tokens [list mark $token $line]
+        } elseif {[regexp {^[^\s(){}:;,"\\/]+$} $token]} {
+            lappend tokens [list word $token $line]
+        } else {
+            error "liberty: $path line $line: unexpected \"$token\""
+        }
+    }
+    return $tokens
+}
+
+proc kopje::liberty::take {path tokens indexVar} {
+    upvar 1 $indexVar index
+    if {$index >= [llength $tokens]} {
+        error "liberty: $path: the file ends inside a statement"
+    }
+    set token [lindex $tokens $index]
+    incr index
+    return $token
+}
+
+# Statements up to the brace that closes the group, or to the end of the
+# file at the top. Each is a dict of kind (attribute, complex or group),
+# name, args, the lines of the args, line, and for a group its body.
+proc kopje::liberty::statements {path tokens indexVar inside} {
+    upvar 1 $indexVar index
+    set statements {}
+    while 1 {
+        if {$index >= [llength $tokens]} {
+            if {$inside} {
+                error "liberty: $path: the file ends inside a group"
+            }
+            return $statements
+        }
+        lassign [take $path $tokens index] kind name line
+        if {$kind eq "mark" && $name eq "\}"} {
+            if {!$inside} {
+                error "liberty: $path line $line: closing brace outside any group"
+            }
+            return $statements
+        }
+        if {$kind ne "word"} {
+            error "liberty: $path line $line: expected a name, found \"$name\""
+        }
+        set statement [dict create name $name line $line args {} lines {}]
+        lassign [take $path $tokens index] kind text where
+
+        # name : value ;
+        if {$kind eq "mark" && $text eq ":"} {
+            lassign [take $path $tokens index] kind text where
+            if {$kind ni {word string}} {
+                error "liberty: $path line $where: $name has no value"
+            }
+            dict set statement kind attribute
+            dict set statement args [list $text]
+            dict set statement lines [list $where]
+            lassign [take $path $tokens index] kind text where
+            if {$kind ne "mark" || $text ne ";"} {
+                error "liberty: $path line $where: expected ; after the value of $name,\
+                    found \"$text\""
+            }
+            lappend statements $statement
+            continue
+        }
+
+        # name (args) ; or name (args) { body }
+        if {$kind ne "mark" || $text ne "("} {
+            error "liberty: $path line $where: expected : or ( after $name, found \"$text\""
+        }
+        set args {}
+        set lines {}
+        lassign [take $path $tokens index] kind text where
+        if {$kind ne "mark" || $text ne ")"} {
+            while 1 {
+                if {$kind ni {word string}} {
+                    error "liberty: $path line $where: expected a value in the arguments\
+                        of $name, found \"$text\""
+                }
+                lappend args $text
+                lappend lines $where
+                lassign [take $path $tokens index] kind text where
+                if {$kind eq "mark" && $text eq ")"} {
+                    break
+                }
+                if {$kind ne "mark" || $text ne ","} {
+                    error "liberty: $path line $where: expected , or ) in the arguments\
+                        of $name, found \"$text\""
+                }
+                lassign [take $path $tokens index] kind text where
+            }
+        }
+        dict set statement args $args
+        dict set statement lines $lines
+        lassign [take $path $tokens index] kind text where
+        if {$kind eq "mark" && $text eq ";"} {
+            dict set statement kind complex
+        } elseif {$kind eq "mark" && $text eq "\{"} {
+            dict set statement kind group
+            dict set statement body [statements $path $tokens index 1]
+        } else {
+            error "liberty: $path line $where: expected ; or \{ after the arguments of $name,\
+                found \"$text\""
+        }
+        lappend statements $statement
+    }
+}
+
+# Statements of NAME and KIND in BODY, with ARGUMENTS when given
+proc kopje::liberty::find {body kind name {arguments *}} {
+    set found {}
+    foreach statement $body {
+        if {[dict get $statement kind] eq $kind && [dict get $statement name] eq $name
+                && ($arguments eq "*" || [dict get $statement args] eq $arguments)} {
+            lappend found $statement
+        }
+    }
+    return $found
+}
+
+# Every statement of a group must be one of KNOWN (name and kind), and
+# an attribute at most once
+proc kopje::liberty::known {path group what known} {
+    set seen {}
+    foreach statement [dict get $group body] {
+        set name [dict get $statement name]
+        set kind [dict get $statement kind]
+        set line [dict get $statement line]
+        if {![dict exists $known $name] || [dict get $known $name] ne $kind} {
+            error "liberty: $path line $line: unexpected $kind $name in $what"
+        }
+        if {$kind ne "group" && $name in $seen} {
+            error "liberty: $path line $line: a second $name in $what"
+        }
+        lappend seen $name
+    }
+}
+
+proc kopje::liberty::attribute {path group what name} {
+    set found [find [dict get $group body] attribute $name]
+    if {![llength $found]} {
+        error "liberty: $path line [dict get $group line]: $what has no $name"
+    }
+    if {[llength $found] > 1} {
+        error "liberty: $path line [dict get [lindex $found 1] line]: a second $name in $what"
+    }
+    set statement [lindex $found 0]
+    return [list [lindex [dict get $statement args] 0] [dict get $statement line]]
+}
+
+# A comma-separated string of numbers
+proc kopje::liberty::numbers {path line what text} {
+    set values {}
+    foreach word [split $text ,] {
+        set word [string trim $word]
+        if {![is_number $word]} {
+            error "liberty: $path line $line: \"$word\" in $what is not a number"
+        }
+        lappend values $word
+    }
+    return $values
+}
+
+proc kopje::liberty::read_table {path group name templates} {
+    set line [dict get $group line]
+    if {[llength [dict get $group args]] != 1} {
+        error "liberty: $path line $line: $name must name exactly one template"
+    }
+    known $path $group $name {index_1 complex index_2 complex values complex}
+
+    # template axes
+    set template [lindex [dict get $group args] 0]
+    set found [find $templates group lu_table_template [list $template]]
+    if {[llength $found] != 1} {
+        error "liberty: $path line $line: $name needs one lu_table_template $template,\
+            the library has [llength $found]"
+    }
+    foreach {variable meaning} {variable_1 input_net_transition
+            variable_2 total_output_net_capacitance} {
+        lassign [attribute $path [lindex $found 0] "template $template" $variable] value
+        if {$value ne $meaning} {
+            error "liberty: $path line $line: $variable of template $template is $value, not $meaning"
+        }
+    }
+
+    set table {}
+    foreach axis {index_1 index_2} {
+        set found [find [dict get $group body] complex $axis]
+        if {![llength $found]} {
+            error "liberty: $path line $line: $name has no $axis"
+        }
+        set statement [lindex $found 0]
+        if {[llength [dict get $statement args]] != 1} {
+            error "liberty: $path line [dict get $statement line]: $axis of $name must be one string"
+        }
+        dict set table $axis [numbers $path [dict get $statement line] "$axis of $name" \
+            [lindex [dict get $statement args] 0]]
+    }
+    set found [find [dict get $group body] complex values]
+    if {![llength $found]} {
+        error "liberty: $path line $line: $name has no values"
+    }
+    set statement [lindex $found 0]
+    set rows [dict get $statement args]
+    set count_1 [llength [dict get $table index_1]]
+    set count_2 [llength [dict get $table index_2]]
+    if {[llength $rows] != $count_1} {
+        error "liberty: $path line [dict get $statement line]: $name has [llength $rows] rows\
+            for $count_1 index_1 points"
+    }
+    set values {}
+    set number 0
+    foreach row $rows row_line [dict get $statement lines] {
+        incr number
+        set row [numbers $path $row_line $name $row]
+        if {[llength $row] != $count_2} {
+            error "liberty: $path line $row_line: row $number of $name has [llength $row] values\
+                for $count_2 index_2 points"
+        }
+        lappend values $row
+    }
+    dict set table values $values
+    return $table
+}
+
+# The tables of the timing group of PIN with related_pin RELATED in CELL,
+# as a dict of index_1, index_2, cell_rise, rise_transition, cell_fall,
+# fall_transition and the pin's capacitance. Slews are in ns and loads in
+# pF, and a file in other units is refused.
+proc kopje::liberty::read_tables {path cell pin related} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "liberty: no file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set index 0
+    set top [statements $path [tokens $path $text] index 0]
+
+    # library and units
+    set libraries [find $top group library]
+    if {[llength $top] != 1 || [llength $libraries] != 1} {
+        error "liberty: $path: expected exactly one library group and nothing else"
+    }
+    set library [lindex $libraries 0]
+    lassign [attribute $path $library library time_unit] unit line
+    if {$unit ne "1ns"} {
+        error "liberty: $path line $line: time_unit is $unit, the reader takes 1ns only"
+    }
+    set found [find [dict get $library body] complex capacitive_load_unit]
+    if {[llength $found] != 1} {
+        error "liberty: $path: expected one capacitive_load_unit, found [llength $found]"
+    }
+    set load_unit [dict get [lindex $found 0] args]
+    if {[llength $load_unit] != 2 || ![is_number [lindex $load_unit 0]]
+            || [lindex $load_unit 0] != 1 || [string tolower [lindex $load_unit 1]] ne "pf"} {
+        error "liberty: $path line [dict get [lindex $found 0] line]: capacitive_load_unit\
+            is ([join $load_unit {, }]), the reader takes (1, pf) only"
+    }
+
+    # cell and pin, which may sit in a bus
+    set found [find [dict get $library body] group cell [list $cell]]
+    if {![llength $found]} {
+        error "liberty: $path: no cell $cell"
+    }
+    if {[llength $found] > 1} {
+        error "liberty: $path line [dict get [lindex $found 1] line]: a second cell $cell"
+    }
+    set cell_body [dict get [lindex $found 0] body]
+    set found [find $cell_body group pin [list $pin]]
+    foreach bus [find $cell_body group bus] {
+        lappend found {*}[find [dict get $bus body] group pin [list $pin]]
+    }
+    if {![llength $found]} {
+        error "liberty: $path: no pin $pin in cell $cell"
+    }
+    if {[llength $found] > 1} {
+        error "liberty: $path line [dict get [lindex $found 1] line]: a second pin $pin in cell $cell"
+    }
+    set pin_group [lindex $found 0]
+    known $path $pin_group "pin $pin" {direction attribute related_power_pin attribute
+        related_ground_pin attribute capacitance attribute function attribute
+        three_state attribute is_pad attribute timing group}
+    lassign [attribute $path $pin_group "pin $pin" capacitance] capacitance line
+    if {![is_number $capacitance]} {
+        error "liberty: $path line $line: capacitance \"$capacitance\" of pin $pin is not a number"
+    }
+
+    # timing group
+    set timing {}
+    foreach group [find [dict get $pin_group body] group timing] {
+        set line [dict get $group line]
+        if {[llength [dict get $group args]] != 0} {
+            error "liberty: $path line $line: timing group of pin $pin with arguments"
+        }
+        known $path $group "timing group of pin $pin" {related_pin attribute
+            timing_type attribute timing_sense attribute when attribute sdf_cond attribute
+            cell_rise group rise_transition group cell_fall group fall_transition group}
+        lassign [attribute $path $group "timing group of pin $pin" related_pin] name
+        if {$name ne $related} {
+            continue
+        }
+        if {[llength $timing]} {
+            error "liberty: $path line $line: a second timing group of pin $pin\
+                with related_pin $related"
+        }
+        set timing $group
+    }
+    if {![llength $timing]} {
+        error "liberty: $path: pin $pin has no timing group with related_pin $related"
+    }
+
+    # tables
+    set result [dict create]
+    set what "timing group of pin $pin at line [dict get $timing line]"
+    set first {}
+    foreach name {cell_rise rise_transition cell_fall fall_transition} {
+        set found [find [dict get $timing body] group $name]
+        if {![llength $found]} {
+            error "liberty: $path: the $what has no $name"
+        }
+        if {[llength $found] > 1} {
+            error "liberty: $path line [dict get [lindex $found 1] line]: a second $name in the $what"
+        }
+        set table [read_table $path [lindex $found 0] $name [dict get $library body]]
+        if {$first eq ""} {
+            set first $name
+            dict set result index_1 [dict get $table index_1]
+            dict set result index_2 [dict get $table index_2]
+        }
+        foreach axis {index_1 index_2} {
+            set ours [dict get $table $axis]
+            set theirs [dict get $result $axis]
+            set same [expr {[llength $ours] == [llength $theirs]}]
+            foreach a $ours b $theirs {
+                if {$same && $a != $b} {
+                    set same 0
+                }
+            }
+            if {!$same} {
+                error "liberty: $path line [dict get [lindex $found 0] line]: $axis of $name\
+                    differs from that of $first"
+            }
+        }
+        dict set result $name [dict get $table values]
+    }
+    dict set result capacitance $capacitance
+    return $result
+}

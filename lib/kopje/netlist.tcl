@@ -16,6 +16,12 @@ set kopje::netlist::substitutions {
         with    sky130_fd_pr__nfet_g5v0d10v5
         reason  "the combined library has no sky130_fd_pr__esd_nfet_g5v0d10v5 bin at w=5.4 l=0.6 (its smallest width is 17.495 um); the device is a gate-grounded ESD clamp of the input path, off in normal operation, so a core nfet_g5v0d10v5 of the same size stands in"
     }
+    {
+        model   sky130_fd_pr__esd_nfet_g5v0d10v5
+        sizes   {w 5.57 l 0.6}
+        with    sky130_fd_pr__nfet_g5v0d10v5
+        reason  "the combined library has no sky130_fd_pr__esd_nfet_g5v0d10v5 bin at w=5.57 l=0.6, the size Magic extracts from the layout (its smallest width is 17.495 um), so ngspice stops with \"could not find a valid modelname\"; the device is a gate-grounded ESD clamp of the input path, off in normal operation, so a core nfet_g5v0d10v5 of the same size stands in"
+    }
 }
 
 # The ESD cell's layout description. The core nfet model has no use for

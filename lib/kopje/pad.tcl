@@ -3,7 +3,7 @@ package require Tcl 8.6
 package provide kopje::pad 0.1
 
 namespace eval kopje::pad {
-    namespace export load find check roles mode_levels
+    namespace export load find check roles mode_levels tie_nodes kit_levels kit_disagreements
 
     variable project [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
@@ -138,11 +138,22 @@ proc kopje::pad::command {child word args} {
                 error "pad names $value, which is not a port name"
             }
         }
-        supplies - ties {
+        supplies {
             if {[llength $args] != 1} {
-                error "$word takes one list of port and node pairs"
+                error "supplies takes one list of port and node pairs"
             }
-            set value [nodes $word [lindex $args 0]]
+            set value [nodes supplies [lindex $args 0]]
+        }
+        ties {
+            if {[llength $args] != 1} {
+                error "ties takes one list of port and supply pairs"
+            }
+            set value [pairs ties [lindex $args 0]]
+            dict for {port supply} $value {
+                if {![node_name $supply] && ![port_name $supply]} {
+                    error "ties gives port $port \"$supply\", which is neither a node nor a port name"
+                }
+            }
         }
         reasons {
             if {[llength $args] != 1} {
@@ -325,12 +336,8 @@ proc kopje::pad::consistent {description} {
         }
     }
 
+    tie_nodes $description
     set rails [lsort -unique [dict values [dict get $description supplies]]]
-    dict for {port node} $ties {
-        if {$node ni $rails} {
-            error "tie $port goes to node $node, which no supply drives (supply nodes: $rails)"
-        }
-    }
     dict for {level node} [dict get $description levels] {
         if {$node ni $rails} {
             error "level $level goes to node $node, which no supply drives (supply nodes: $rails)"
@@ -358,7 +365,7 @@ proc kopje::pad::roles {description} {
     dict for {port node} [dict get $description supplies] {
         lappend groups $port supply $node supplies
     }
-    dict for {port node} [dict get $description ties] {
+    dict for {port node} [tie_nodes $description] {
         lappend groups $port tie $node ties
     }
     set model [lindex [dict keys [dict get $description models]] 0]
@@ -385,6 +392,177 @@ proc kopje::pad::roles {description} {
         dict set roles $port [list $kind $node]
     }
     return $roles
+}
+
+# port -> node of each tie: a supply port goes to that supply's node, and
+# a node name must be one that some supply drives
+proc kopje::pad::tie_nodes {description} {
+    set supplies [dict get $description supplies]
+    set nodes [lsort -unique [dict values $supplies]]
+    set ties [dict get $description ties]
+    set model [lindex [dict keys [dict get $description models]] 0]
+    set ports [concat [dict keys $supplies] [dict keys $ties] \
+        [dict keys [mode_levels $description $model]] [dict get $description pad] \
+        {*}[dict get $description arcs] [dict get $description open]]
+
+    set result [dict create]
+    dict for {port name} $ties {
+        if {[dict exists $supplies $name]} {
+            dict set result $port [dict get $supplies $name]
+        } elseif {$name in $ports} {
+            error "tie $port names port $name, which is not a supply\
+                    (supplies: [join [dict keys $supplies] {, }])"
+        } elseif {$name in $nodes} {
+            dict set result $port $name
+        } else {
+            error "tie $port goes to node $name, which no supply drives (supply nodes: $nodes)"
+        }
+    }
+    return $result
+}
+
+# pin -> dict level high low minority, from the kit's leakage_power
+# conditions. The level is the one most conditions give, or split on equal
+# counts, and minority names the groups that give the other level.
+proc kopje::pad::kit_levels {facts} {
+    set counts [dict create]
+    foreach condition [dict get $facts conditions] {
+        dict for {pin level} [dict get $condition levels] {
+            dict lappend counts $pin [expr {$level ? "high" : "low"}] [dict get $condition group]
+        }
+    }
+    set result [dict create]
+    dict for {pin groups} $counts {
+        set high {}
+        set low {}
+        foreach {level group} $groups {
+            lappend $level $group
+        }
+        if {[llength $high] > [llength $low]} {
+            lassign [list high $low] level minority
+        } elseif {[llength $low] > [llength $high]} {
+            lassign [list low $high] level minority
+        } else {
+            lassign [list split {}] level minority
+        }
+        dict set result $pin [dict create level $level high [llength $high] \
+            low [llength $low] minority $minority]
+    }
+    return $result
+}
+
+# Ties and rails against the kit's Liberty, where FACTS is what
+# kopje::corners::pin_facts reads from the pad's kit file. A tie is high
+# on any node but 0, and the kit's level is the one most of its
+# leakage_power conditions give (split on equal counts, none where no
+# condition names the pin). A high tie must also sit on the kit's related
+# power pin and a low one on its ground pin, by name where the tie names a
+# supply and by node where it names a node.
+# A tie differs from the kit on purpose only where its reason says so with
+# the words "differs from the kit" (in any case), which sets stated. Rails
+# entries carry no reason, so each must follow the kit.
+# Each disagreement is a dict: pin, fact (level, power or ground), ours,
+# kit, stated and note.
+proc kopje::pad::kit_disagreements {description facts} {
+    set name [dict get $description name]
+    foreach key {cell pins conditions} {
+        if {[catch {dict exists $facts $key} present] || !$present} {
+            error "the kit facts for pad $name have no $key"
+        }
+    }
+    set cell [dict get $facts cell]
+    if {$cell ne [dict get $description liberty]} {
+        error "the kit facts are for cell $cell, but pad $name is [dict get $description liberty]"
+    }
+    set conditions [llength [dict get $facts conditions]]
+    if {$conditions == 0} {
+        error "the kit facts for cell $cell hold no conditions"
+    }
+    set pins [dict get $facts pins]
+    set levels [kit_levels $facts]
+    set supplies [dict get $description supplies]
+    set reasons [dict get $description reasons]
+    set found {}
+
+    # ties
+    dict for {port node} [tie_nodes $description] {
+        set stated [expr {[dict exists $reasons $port]
+            && [string match -nocase {*differs from the kit*} [dict get $reasons $port]]}]
+        set ours [expr {$node eq "0" ? "low" : "high"}]
+        if {![dict exists $levels $port]} {
+            lappend found [dict create pin $port fact level ours $ours kit none stated $stated \
+                note "tie $port is $ours, and the pin is in none of the kit's $conditions conditions"]
+        } else {
+            set counts [dict get $levels $port]
+            set high [dict get $counts high]
+            set low [dict get $counts low]
+            set level [dict get $counts level]
+            if {$level eq "split"} {
+                set counted "high in $high and low in $low of [expr {$high + $low}] conditions"
+            } else {
+                set counted "$level in [dict get $counts $level] of [expr {$high + $low}] conditions"
+                if {[llength [dict get $counts minority]]} {
+                    set other [expr {$level eq "high" ? "low" : "high"}]
+                    append counted " ($other in [join [dict get $counts minority] {, }])"
+                }
+            }
+            if {$level ne $ours} {
+                lappend found [dict create pin $port fact level ours $ours kit $level \
+                    stated $stated note "tie $port is $ours, the kit has it $counted"]
+            }
+        }
+
+        # the supply, or with a plain node the supply's node
+        set written [dict get $description ties $port]
+        set fact [expr {$ours eq "high" ? "power" : "ground"}]
+        set kit ""
+        if {[dict exists $pins $port]} {
+            set kit [dict get $pins $port $fact]
+        }
+        if {![dict exists $pins $port]} {
+            set differs 1
+            set said "cell $cell has no pin $port"
+        } elseif {$kit eq ""} {
+            set differs 1
+            set said "the kit gives no related $fact pin"
+        } elseif {[dict exists $supplies $written]} {
+            set differs [expr {$kit ne $written}]
+            set said "the kit relates it to $kit"
+        } elseif {[dict exists $supplies $kit]} {
+            set differs [expr {[dict get $supplies $kit] ne $node}]
+            set said "the kit relates it to $kit, on node [dict get $supplies $kit]"
+        } else {
+            set differs 1
+            set said "the kit relates it to $kit, which is not a supply of the pad"
+        }
+        if {$differs} {
+            set named [expr {[dict exists $supplies $written] ? "names" : "goes to node"}]
+            lappend found [dict create pin $port fact $fact ours $written kit $kit \
+                stated $stated note "tie $port $named $written, $said"]
+        }
+    }
+
+    # rails
+    dict for {pin pair} [dict get $description rails] {
+        foreach fact {power ground} ours $pair {
+            set kit ""
+            if {[dict exists $pins $pin]} {
+                set kit [dict get $pins $pin $fact]
+            }
+            if {$kit ne $ours} {
+                if {![dict exists $pins $pin]} {
+                    set said "cell $cell has no pin $pin"
+                } elseif {$kit eq ""} {
+                    set said "kit gives no related $fact pin"
+                } else {
+                    set said "kit gives $kit"
+                }
+                lappend found [dict create pin $pin fact $fact ours $ours kit $kit \
+                    stated 0 note "rails give $pin the $fact pin $ours, the $said"]
+            }
+        }
+    }
+    return $found
 }
 
 proc kopje::pad::mode_levels {description model} {

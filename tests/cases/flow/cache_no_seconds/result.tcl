@@ -1,0 +1,1 @@
+label {a deck} methods direct temp 100 tables arc_1

@@ -1,0 +1,4 @@
+# a committed grid as the refinement writes it
+index_1 {0.1 0.5 1.5}
+index_2 {2.08 3.54 5 12.5 20}
+pad_capacitance 2.06685

@@ -1,0 +1,3 @@
+index_1 {0.1 0.5 1.5}
+index_2 {2.08 5p 20}
+pad_capacitance 2.06685

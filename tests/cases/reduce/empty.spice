@@ -1,0 +1,3 @@
+* comments only
+
+* no subcircuit here
