@@ -176,12 +176,12 @@ test flow-6.1 {an unknown matrix solver fails} -body {
 } -returnCodes error -match glob -result {unknown matrix solver nosolver*}
 
 test flow-6.2 {a log that names the solver asked for passes, in both orders} -body {
-    list [kopje::flow::solver_used [dict create log [file join $flow_cases klu.log]] klu] \
-        [kopje::flow::solver_used [dict create log [file join $flow_cases sparse.log]] sparse]
+    list [kopje::flow::solver_used [dict create log [file join $flow_cases klu_log.txt]] klu] \
+        [kopje::flow::solver_used [dict create log [file join $flow_cases sparse_log.txt]] sparse]
 } -result {{} {}}
 
 test flow-6.3 {a log that names the other solver fails} -body {
-    kopje::flow::solver_used [dict create log [file join $flow_cases klu.log]] sparse
+    kopje::flow::solver_used [dict create log [file join $flow_cases klu_log.txt]] sparse
 } -returnCodes error -match glob -result {*does not show the sparse solver in use*}
 
 test flow-6.4 {a run time is read from the cache entry} -body {
