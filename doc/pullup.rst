@@ -231,7 +231,9 @@ and the figures above come from one corner and a centre-line measurement.
 How the figures were obtained
 -----------------------------
 
-All runs used ngspice 45 with ``.lib
+These were one-off probe decks, run by hand in scratch folders and not kept
+in the repository; the table names them as they were run. All runs used
+ngspice 45 with ``.lib
 $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss``, ``.temp 100``,
 ``.option rshunt=1e12`` and one operating point per figure, in run folders
 under ``/tmp/pullup-task/``. Each folder's ``.spiceinit`` holds the pool's

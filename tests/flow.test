@@ -192,4 +192,46 @@ test flow-6.5 {a cache entry without a run time fails} -body {
     kopje::flow::run_seconds [dict create entry [file join $flow_cases cache_no_seconds]]
 } -returnCodes error -match glob -result {*records no run time}
 
+# the netlist signoff hands a bench
+proc with_signoff_netlist {value script} {
+    global env
+    set saved [array get env SIGNOFF_NETLIST]
+    if {$value eq ""} {
+        unset -nocomplain env(SIGNOFF_NETLIST)
+    } else {
+        set env(SIGNOFF_NETLIST) $value
+    }
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        unset -nocomplain env(SIGNOFF_NETLIST)
+        array set env $saved
+    }
+}
+
+test flow-7.1 {the bench takes the one netlist signoff includes} -body {
+    with_signoff_netlist [file join $flow_cases signoff_cells.spice] {
+        file tail [kopje::flow::signoff_netlist]
+    }
+} -result grid_good.tcl
+
+foreach {number case message} {
+    2 signoff_two {*includes 2 netlists, not one}
+    3 signoff_none {*includes 0 netlists, not one}
+    4 signoff_extra {*holds a line other than comments and one .include: xdut a b cell}
+    5 signoff_missing {*cannot be read}
+} {
+    test flow-7.$number "a netlist file from signoff that is not one include fails: $case" -body {
+        with_signoff_netlist [file join $flow_cases $case.spice] {
+            kopje::flow::signoff_netlist
+        }
+    } -returnCodes error -match glob -result $message
+}
+
+test flow-7.6 {the bench outside signoff fails} -body {
+    with_signoff_netlist "" {
+        kopje::flow::signoff_netlist
+    }
+} -returnCodes error -match glob -result {SIGNOFF_NETLIST is not set*}
+
 cleanupTests

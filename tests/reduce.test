@@ -286,7 +286,7 @@ test reduce-write-3 {a folder in the way fails} -body {
     set path [scratch folder.spice]
     file mkdir $path
     kopje::reduce::write [kopje::reduce::read [case good]] $path {}
-} -returnCodes error -match glob -result {netlist *folder.spice is a folder}
+} -returnCodes error -match glob -result {prepared netlist *folder.spice is a folder}
 
 # net report
 

@@ -967,12 +967,17 @@ proc kopje::flow::reduction {pad {bench 0}} {
     set arc [list OUT $pad_pin]
     set grid [out_pad_grid $pad [list $reduction_slew]]
 
-    # variant -> netlist file and solver
+    # variant -> netlist file and solver. As a signoff bench the reduced
+    # netlist is the one signoff hands over.
+    set reduced [build netlist $name.spice]
+    if {$bench} {
+        set reduced [signoff_netlist]
+    }
     set variants [dict create \
         full      [list [build netlist ${name}_full.spice] klu] \
-        reduced   [list [build netlist $name.spice] klu] \
+        reduced   [list $reduced klu] \
         schematic [list [build netlist ${name}_schematic.spice] klu] \
-        sparse    [list [build netlist $name.spice] sparse]]
+        sparse    [list $reduced sparse]]
     set requests {}
     dict for {variant setting} $variants {
         lassign $setting netlist solver
@@ -984,7 +989,7 @@ proc kopje::flow::reduction {pad {bench 0}} {
         }
     }
 
-    set capacitance_jobs [submit_pad_capacitances $pad $corner $reduction_model]
+    set capacitance_jobs [submit_pad_capacitances $pad $corner $reduction_model $reduced]
     set measured [measure_many $requests]
     set capacitance [pad_capacitances $pad $capacitance_jobs]
 
@@ -1150,12 +1155,12 @@ proc kopje::flow::solver_used {result solver} {
 # twentieth, so dropping either class moves the figure far past the
 # bound; the split small couplings (about 1%) are held by the reduction's
 # own test of each net's total instead.
-proc kopje::flow::submit_pad_capacitances {pad corner model} {
+proc kopje::flow::submit_pad_capacitances {pad corner model reduced} {
     variable fixed_ports
     set name [dict get $pad name]
     set pad_pin [dict get $pad pad]
     set jobs [dict create]
-    foreach {variant netlist} [list full [build netlist ${name}_full.spice] reduced [build netlist $name.spice]] {
+    foreach {variant netlist} [list full [build netlist ${name}_full.spice] reduced $reduced] {
         set rest [dict merge [dict create OE_N [dict create level 1 swing [rail_node $pad OE_N]] \
             OUT [dict create level 0 swing [rail_node $pad OUT]] \
             $pad_pin [dict create level 0 swing [rail_node $pad $pad_pin]]] $fixed_ports]
@@ -1189,7 +1194,7 @@ proc kopje::flow::extraction_check {pad corner_name model} {
             error "$path not found; run kopje views $name first"
         }
     }
-    set capacitance [pad_capacitances $pad [submit_pad_capacitances $pad $corner $model]]
+    set capacitance [pad_capacitances $pad [submit_pad_capacitances $pad $corner $model $netlist]]
     set full [dict get $capacitance full]
     set reduced [dict get $capacitance reduced]
     lassign [kopje::arcs::relative_verdict $reduced $full $capacitance_limit] error verdict
@@ -1202,4 +1207,36 @@ proc kopje::flow::extraction_check {pad corner_name model} {
         error "extraction check: the reduced netlist's $pad_pin capacitance misses the full extraction's"
     }
     return [join $lines \n]
+}
+
+# The netlist that signoff hands a bench command: a file that includes
+# the configured netlist once.
+proc kopje::flow::signoff_netlist {} {
+    global env
+    if {![info exists env(SIGNOFF_NETLIST)] || $env(SIGNOFF_NETLIST) eq ""} {
+        error "SIGNOFF_NETLIST is not set; --bench runs only under signoff"
+    }
+    set path $env(SIGNOFF_NETLIST)
+    if {![file readable $path]} {
+        error "SIGNOFF_NETLIST names $path, which cannot be read"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set included {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> file]} {
+            lappend included $file
+        } elseif {[regexp {^\s*[^*\s]} $line]} {
+            error "$path holds a line other than comments and one .include: $line"
+        }
+    }
+    if {[llength $included] != 1} {
+        error "$path includes [llength $included] netlists, not one"
+    }
+    set netlist [file normalize [file join [file dirname $path] [lindex $included 0]]]
+    if {![file readable $netlist]} {
+        error "$path includes $netlist, which cannot be read"
+    }
+    return $netlist
 }

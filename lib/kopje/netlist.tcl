@@ -237,21 +237,28 @@ proc kopje::netlist::prepare {kit_path top out_path {notes {}}} {
     }
     append header "*\n"
 
+    write_atomic $out_path $header$text
+    return [dict create subckts [llength $order] substitutions $used]
+}
+
+# A netlist is written beside its place and renamed in, so a reader never
+# sees half a file.
+proc kopje::netlist::write_atomic {path text} {
     # file rename would move the file into a folder of that name
-    if {[file isdirectory $out_path]} {
-        error "prepared netlist $out_path is a folder"
+    if {[file isdirectory $path]} {
+        error "prepared netlist $path is a folder"
     }
-    file mkdir [file dirname $out_path]
-    set temporary $out_path.tmp[pid]
+    file mkdir [file dirname $path]
+    set temporary $path.tmp[pid]
     set channel [open $temporary w]
     try {
-        puts -nonewline $channel $header$text
+        puts -nonewline $channel $text
         close $channel
-        file rename -force $temporary $out_path
+        file rename -force $temporary $path
     } on error {message options} {
         catch {close $channel}
         file delete $temporary
         return -options $options $message
     }
-    return [dict create subckts [llength $order] substitutions $used]
+    return $path
 }

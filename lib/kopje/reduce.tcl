@@ -647,24 +647,7 @@ proc kopje::reduce::write {circuit path header} {
         append text [card [list [dict get $capacitor name] {*}[ends $capacitor]]] \n
     }
     append text ".ends $name\n"
-
-    # file rename would move the file into a folder of that name
-    if {[file isdirectory $path]} {
-        error "netlist $path is a folder"
-    }
-    file mkdir [file dirname $path]
-    set temporary $path.tmp[pid]
-    set channel [open $temporary w]
-    try {
-        puts -nonewline $channel $text
-        close $channel
-        file rename -force $temporary $path
-    } on error {message options} {
-        catch {close $channel}
-        file delete $temporary
-        return -options $options $message
-    }
-    return $path
+    return [kopje::netlist::write_atomic $path $text]
 }
 
 # Per net: device terminals and capacitance in farads. "grounded" counts

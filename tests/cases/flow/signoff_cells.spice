@@ -1,0 +1,2 @@
+* The cells of bench reduction
+.include "grid_good.tcl"

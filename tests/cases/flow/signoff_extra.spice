@@ -1,0 +1,2 @@
+.include "grid_good.tcl"
+xdut a b cell

@@ -1,0 +1,3 @@
+* two netlists
+.include "grid_good.tcl"
+.include "grid_high.tcl"
