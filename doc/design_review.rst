@@ -137,9 +137,11 @@ part not built yet names that part, and that part stands in
      - Index 2 is the total net load, PAD's written capacitance included.
        Each point is simulated with the index less that capacitance outside
        the pad, and the grid starts above it.
-     - ``bin/kopje check lookup gpiov2`` in CI: one OpenSTA lookup at a 2 pF
-       board load and an OUT transition between grid points, against
-       ngspice with 2 pF outside the pad, within 5% or 2 ps.
+     - ``bin/kopje check lookup gpiov2`` in CI: OpenSTA lookups at board
+       loads against ngspice with the board load alone outside the pad,
+       within 5% or 2 ps (the points are listed under finding 10). The check
+       also stops if OpenSTA looks a table up anywhere but at the board load
+       plus the written PAD capacitance.
    * - 10
      - signoff's arcs rerun puts the whole load index outside the pad,
        while our index counts PAD's written capacitance, as OpenSTA and the

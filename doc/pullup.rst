@@ -231,7 +231,7 @@ and the figures above come from one corner and a centre-line measurement.
 How the figures were obtained
 -----------------------------
 
-These were one-off probe decks, run by hand in scratch folders and not kept
+These were one-off probe decks, run outside the flow in scratch folders and not kept
 in the repository; the table names them as they were run. All runs used
 ngspice 45 with ``.lib
 $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss``, ``.temp 100``,

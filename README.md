@@ -13,7 +13,7 @@ make views      # the main job on the default pad (PAD=gpiov2): netlist, corners
 make check      # the unit tests; the last line reads "N passed, N failed"
 ```
 
-Both install the Debian packages they need where these are missing (Tcl 8.6, ngspice, Magic), and `.ci/run` installs its own before calling them. `make release` refines the CI sample's load grid again, runs the reduction comparison and then signoff's release configuration. `make views` takes about 14 minutes on two cores the first time (doc/ci_budget.rst) and seconds after that, because every ngspice result is cached under `build/cache/`.
+Both install the Debian packages they need where these are missing (Tcl 8.6, ngspice, Magic), and `.ci/run` installs its own before calling them. `make release` refines the CI sample's load grid again, runs the reduction comparison and then signoff's release configuration. `make views` takes about 10 minutes on two cores the first time (doc/ci_budget.rst) and seconds after that, because every ngspice result is cached under `build/cache/`.
 
 ## Tools the project needs
 
