@@ -116,7 +116,8 @@ proc kopje::corners::expect {scanner what} {
 }
 
 # Statements of one group up to its closing brace: each is
-# {simple NAME VALUE LINE}, {complex NAME ARGS LINE} or {group NAME ARGS LINE BODY}.
+# {simple NAME VALUE LINE}, {complex NAME ARGS LINE ARGUMENT_LINES} or
+# {group NAME ARGS LINE BODY}.
 # At the library level the walk stops at the first cell group.
 proc kopje::corners::statements {scanner top} {
     upvar 1 $scanner scan
@@ -146,9 +147,10 @@ proc kopje::corners::statements {scanner top} {
             lappend result [list simple $name $value $line]
         } elseif {$kind eq "punct" && $mark eq "("} {
             set arguments {}
+            set argument_lines {}
             set expecting 1
             while 1 {
-                lassign [token scan] kind value
+                lassign [token scan] kind value where
                 if {$kind eq "punct" && $value eq ")"} break
                 if {$kind eq "punct" && $value eq "," && !$expecting} {
                     set expecting 1
@@ -158,11 +160,12 @@ proc kopje::corners::statements {scanner top} {
                     error "$scan(path) line $line: $name has garbled arguments near \"$value\""
                 }
                 lappend arguments $value
+                lappend argument_lines $where
                 set expecting 0
             }
             lassign [token scan] kind end
             if {$kind eq "punct" && $end eq ";"} {
-                lappend result [list complex $name $arguments $line]
+                lappend result [list complex $name $arguments $line $argument_lines]
             } elseif {$kind eq "punct" && $end eq "\{"} {
                 if {$top && $name eq "cell"} {
                     set scan(cell) $start

@@ -197,6 +197,7 @@ proc kopje::liberty::when {levels} {
 # Reader of the Liberty files that write produces. It parses the whole
 # file into statements, then reads one timing group and refuses anything
 # inside the groups on its way that the writer does not write.
+package require kopje::corners
 
 # A number as the writer prints it. A leading zero before more digits is
 # refused, because Tcl would read 010 as octal.
@@ -204,133 +205,44 @@ proc kopje::liberty::is_number {word} {
     return [regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
 }
 
-# Tokens {kind text line} of kind word, string or mark, the marks being
-# ( ) { } : ; and the comma. Comments and line continuations are dropped.
-proc kopje::liberty::tokens {path text} {
-    set pattern {/\*(?:[^*]|\*+[^*/])*\*+/|/\*|"[^"\n]*"|\\\n|[(){}:;,]|[^\s(){}:;,"\\/]+|\S}
-    set tokens {}
-    set line 1
-    set counted 0
-    foreach match [regexp -all -inline -indices $pattern $text] {
-        lassign $match start end
-        incr line [regexp -all {\n} [string range $text $counted [expr {$start - 1}]]]
-        set counted $start
-        set token [string range $text $start $end]
-        if {[string match {/\**\*/} $token] && [string length $token] >= 4} {
-            continue
-        } elseif {$token eq "/*"} {
-            error "liberty: $path line $line: comment not closed"
-        } elseif {$token eq "\\\n"} {
-            continue
-        } elseif {[string match {"*"} $token] && [string length $token] >= 2} {
-            lappend tokens [list string [string range $token 1 end-1] $line]
-        } elseif {$token eq "\""} {
-            error "liberty: $path line $line: string not closed on its line"
-        } elseif {$token in {( ) \{ \} : ; ,}} {
-            lappend tokens [list mark $token $line]
-        } elseif {[regexp {^[^\s(){}:;,"\\/]+$} $token]} {
-            lappend tokens [list word $token $line]
-        } else {
-            error "liberty: $path line $line: unexpected \"$token\""
-        }
-    }
-    return $tokens
-}
-
-proc kopje::liberty::take {path tokens indexVar} {
-    upvar 1 $indexVar index
-    if {$index >= [llength $tokens]} {
-        error "liberty: $path: the file ends inside a statement"
-    }
-    set token [lindex $tokens $index]
-    incr index
-    return $token
-}
-
-# Statements up to the brace that closes the group, or to the end of the
-# file at the top. Each is a dict of kind (attribute, complex or group),
+# The file as nested statements, read with the Liberty scanner of
+# kopje::corners. Each is a dict of kind (attribute, complex or group),
 # name, args, the lines of the args, line, and for a group its body.
-proc kopje::liberty::statements {path tokens indexVar inside} {
-    upvar 1 $indexVar index
-    set statements {}
-    while 1 {
-        if {$index >= [llength $tokens]} {
-            if {$inside} {
-                error "liberty: $path: the file ends inside a group"
-            }
-            return $statements
-        }
-        lassign [take $path $tokens index] kind name line
-        if {$kind eq "mark" && $name eq "\}"} {
-            if {!$inside} {
-                error "liberty: $path line $line: closing brace outside any group"
-            }
-            return $statements
-        }
-        if {$kind ne "word"} {
-            error "liberty: $path line $line: expected a name, found \"$name\""
-        }
-        set statement [dict create name $name line $line args {} lines {}]
-        lassign [take $path $tokens index] kind text where
-
-        # name : value ;
-        if {$kind eq "mark" && $text eq ":"} {
-            lassign [take $path $tokens index] kind text where
-            if {$kind ni {word string}} {
-                error "liberty: $path line $where: $name has no value"
-            }
-            dict set statement kind attribute
-            dict set statement args [list $text]
-            dict set statement lines [list $where]
-            lassign [take $path $tokens index] kind text where
-            if {$kind ne "mark" || $text ne ";"} {
-                error "liberty: $path line $where: expected ; after the value of $name,\
-                    found \"$text\""
-            }
-            lappend statements $statement
-            continue
-        }
-
-        # name (args) ; or name (args) { body }
-        if {$kind ne "mark" || $text ne "("} {
-            error "liberty: $path line $where: expected : or ( after $name, found \"$text\""
-        }
-        set args {}
-        set lines {}
-        lassign [take $path $tokens index] kind text where
-        if {$kind ne "mark" || $text ne ")"} {
-            while 1 {
-                if {$kind ni {word string}} {
-                    error "liberty: $path line $where: expected a value in the arguments\
-                        of $name, found \"$text\""
-                }
-                lappend args $text
-                lappend lines $where
-                lassign [take $path $tokens index] kind text where
-                if {$kind eq "mark" && $text eq ")"} {
-                    break
-                }
-                if {$kind ne "mark" || $text ne ","} {
-                    error "liberty: $path line $where: expected , or ) in the arguments\
-                        of $name, found \"$text\""
-                }
-                lassign [take $path $tokens index] kind text where
-            }
-        }
-        dict set statement args $args
-        dict set statement lines $lines
-        lassign [take $path $tokens index] kind text where
-        if {$kind eq "mark" && $text eq ";"} {
-            dict set statement kind complex
-        } elseif {$kind eq "mark" && $text eq "\{"} {
-            dict set statement kind group
-            dict set statement body [statements $path $tokens index 1]
-        } else {
-            error "liberty: $path line $where: expected ; or \{ after the arguments of $name,\
-                found \"$text\""
-        }
-        lappend statements $statement
+proc kopje::liberty::parse {path} {
+    if {[catch {
+        set name [kopje::corners::open_library $path scan]
+        set body [kopje::corners::statements scan 0]
+        lassign [kopje::corners::token scan] kind value line
+    } message]} {
+        error "liberty: $message"
     }
+    if {$kind ne "end"} {
+        error "liberty: $path line $line: text after the library group"
+    }
+    return [dict create kind group name library args [list $name] lines {} line 1 \
+        body [convert $body]]
+}
+
+proc kopje::liberty::convert {statements} {
+    set result {}
+    foreach statement $statements {
+        lassign $statement kind name value line extra
+        switch -- $kind {
+            simple {
+                lappend result [dict create kind attribute name $name args [list $value] \
+                    lines [list $line] line $line]
+            }
+            complex {
+                lappend result [dict create kind complex name $name args $value lines $extra \
+                    line $line]
+            }
+            group {
+                lappend result [dict create kind group name $name args $value lines {} \
+                    line $line body [convert $extra]]
+            }
+        }
+    }
+    return $result
 }
 
 # Statements of NAME and KIND in BODY, with ARGUMENTS when given
@@ -458,18 +370,9 @@ proc kopje::liberty::read_tables {path cell pin related} {
     if {![file isfile $path] || ![file readable $path]} {
         error "liberty: no file $path"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set index 0
-    set top [statements $path [tokens $path $text] index 0]
+    set library [parse $path]
 
-    # library and units
-    set libraries [find $top group library]
-    if {[llength $top] != 1 || [llength $libraries] != 1} {
-        error "liberty: $path: expected exactly one library group and nothing else"
-    }
-    set library [lindex $libraries 0]
+    # units
     lassign [attribute $path $library library time_unit] unit line
     if {$unit ne "1ns"} {
         error "liberty: $path line $line: time_unit is $unit, the reader takes 1ns only"

@@ -1,6 +1,7 @@
 # Points for the lookup check of an OUT-to-PAD arc
 package require Tcl 8.6
 package provide kopje::lookup 0.1
+package require kopje::liberty
 
 namespace eval kopje::lookup {
     namespace export points
@@ -8,18 +9,13 @@ namespace eval kopje::lookup {
     variable factor 2.0
 }
 
-# A number as a Liberty table holds it. A leading zero before more digits
-# is refused, because Tcl would read 010 as octal.
-proc kopje::lookup::is_number {word} {
-    return [regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $word]
-}
 
 proc kopje::lookup::check_index {name index} {
     if {![string is list $index]} {
         error "lookup: $name is not a list"
     }
     foreach value $index {
-        if {![is_number $value]} {
+        if {![kopje::liberty::is_number $value]} {
             error "lookup: \"$value\" in $name is not a number"
         }
     }
@@ -68,7 +64,7 @@ proc kopje::lookup::check_tables {index_1 index_2 tables} {
                     for [llength $index_2] index_2 points"
             }
             foreach value $row {
-                if {![is_number $value]} {
+                if {![kopje::liberty::is_number $value]} {
                     error "lookup: \"$value\" in $name is not a number"
                 }
             }
