@@ -42,7 +42,8 @@ step times are the ones ``.ci/run`` prints, and the whole run took 32 min
      -
    * - ``kopje check extraction``
      - PAD's capacitance on the reduced and on the full extraction
-       (28 s and 76 s)
+       (28 s and 76 s); since then the reduced deck is the Liberty run's
+       own and comes from the cache
      - 1 min 18 s
      -
    * - ``signoff run signoff/ci.toml``

@@ -178,7 +178,6 @@ proc kopje::flow::corners {pad} {
 # One Liberty view of a pad at a shipped corner for one drive model.
 proc kopje::flow::liberty {pad corner_name model grid_name} {
     variable grids
-    variable fixed_ports
     variable refine_limit
     variable refine_count
 
@@ -204,20 +203,7 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
     set pad_pin [dict get $pad pad]
 
     # pin capacitance, every listed input and the pad with its driver off
-    set inputs [concat {OUT OE_N} [dict keys $levels]]
-    set rest [dict create]
-    foreach pin $inputs {
-        set level 0
-        if {[dict exists $levels $pin]} {
-            set level [dict get $levels $pin]
-        }
-        if {$pin eq "OE_N"} {
-            set level 1
-        }
-        dict set rest $pin [dict create level $level swing [rail_node $pad $pin]]
-    }
-    dict set rest $pad_pin [dict create level 0 swing [rail_node $pad $pad_pin]]
-    set rest [dict merge $rest $fixed_ports]
+    lassign [capacitance_rest $pad $model] inputs rest
 
     # The pad is measured with its input buffer enabled, as the OUT-to-PAD
     # runs hold it, and that figure is written, so that the index less the
@@ -404,6 +390,28 @@ proc kopje::flow::kit_agreement {pad kit_file} {
         error "pad [dict get $pad name] departs from [file tail $kit_file] with no reason given:\
             [join $unexplained {; }]"
     }
+}
+
+# The pins a capacitance run drives, and where each rests: the inputs at
+# the model's levels with OE_N high, the pad at 0 V, the fixed ports held.
+proc kopje::flow::capacitance_rest {pad model} {
+    variable fixed_ports
+    set levels [kopje::pad::mode_levels $pad $model]
+    set inputs [concat {OUT OE_N} [dict keys $levels]]
+    set rest [dict create]
+    foreach pin $inputs {
+        set level 0
+        if {[dict exists $levels $pin]} {
+            set level [dict get $levels $pin]
+        }
+        if {$pin eq "OE_N"} {
+            set level 1
+        }
+        dict set rest $pin [dict create level $level swing [rail_node $pad $pin]]
+    }
+    set pad_pin [dict get $pad pad]
+    dict set rest $pad_pin [dict create level 0 swing [rail_node $pad $pad_pin]]
+    return [list $inputs [dict merge $rest $fixed_ports]]
 }
 
 # The grid of a Liberty run. A refinement grid starts at the pad's own
@@ -1155,17 +1163,16 @@ proc kopje::flow::solver_used {result solver} {
 # twentieth, so dropping either class moves the figure far past the
 # bound; the split small couplings (about 1%) are held by the reduction's
 # own test of each net's total instead.
+# The deck is the Liberty run's own, so on the reduced netlist it is the
+# written figure, taken from the cache.
 proc kopje::flow::submit_pad_capacitances {pad corner model reduced} {
-    variable fixed_ports
     set name [dict get $pad name]
     set pad_pin [dict get $pad pad]
+    lassign [capacitance_rest $pad $model] - rest
     set jobs [dict create]
     foreach {variant netlist} [list full [build netlist ${name}_full.spice] reduced $reduced] {
-        set rest [dict merge [dict create OE_N [dict create level 1 swing [rail_node $pad OE_N]] \
-            OUT [dict create level 0 swing [rail_node $pad OUT]] \
-            $pad_pin [dict create level 0 swing [rail_node $pad $pad_pin]]] $fixed_ports]
         lassign [kopje::arcs::pin_capacitance_deck $pad $corner $netlist [ports $pad $netlist] \
-            $model [list $pad_pin] $rest 10e-9] deck plan
+            "" [list $pad_pin] $rest 10e-9] deck plan
         dict set jobs $variant [list [kopje::pool::submit $deck -temp [dict get $corner temp] \
             -label "$name $variant extraction pin capacitance $pad_pin [dict get $corner name]"] $plan]
     }
