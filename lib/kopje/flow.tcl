@@ -53,6 +53,15 @@ proc kopje::flow::build {args} {
     return [file join $project build {*}$args]
 }
 
+# The pool under build/. One that is still busy there keeps its queue, so
+# decks submitted early (the I-V decks of kopje views) run beside later ones.
+proc kopje::flow::pool_start {} {
+    if {[kopje::pool::busy] && [kopje::pool::root] eq [file normalize [build]]} {
+        return
+    }
+    kopje::pool::init -root [build]
+}
+
 proc kopje::flow::log {text} {
     puts "kopje: $text"
     flush stdout
@@ -63,7 +72,13 @@ proc kopje::flow::log {text} {
 # schematic are kept beside it for the reduction comparison and as a
 # second opinion.
 proc kopje::flow::netlist {pad} {
+    variable prepared
     set name [dict get $pad name]
+
+    # once a process
+    if {[info exists prepared] && [dict exists $prepared $name]} {
+        return [dict get $prepared $name]
+    }
     set subckt [dict get $pad subckt]
     set schematic [build netlist ${name}_schematic.spice]
     set summary [kopje::netlist::prepare [kopje::kit::path io_spice] $subckt $schematic]
@@ -85,6 +100,7 @@ proc kopje::flow::netlist {pad} {
         log "prepared $path: [summary_line [dict get $summaries $kind]]"
     }
     netlist_report $pad [dict get $paths reduced] $expected
+    dict set prepared $name [dict get $paths reduced]
     return [dict get $paths reduced]
 }
 
@@ -198,7 +214,7 @@ proc kopje::flow::liberty {pad corner_name model grid_name} {
     kit_agreement $pad $kit_file
     set netlist [netlist $pad]
     set ports [ports $pad $netlist]
-    kopje::pool::init -root [build]
+    pool_start
     set levels [kopje::pad::mode_levels $pad $model]
     set pad_pin [dict get $pad pad]
 
@@ -729,7 +745,10 @@ proc kopje::flow::report {pad corner model farads points runs grid pad_figures} 
 # sample's Liberty view.
 proc kopje::flow::views {pad} {
     corners $pad
+    netlist $pad
+    iv_submit $pad strong_fast 1v8
     liberty $pad ss_ss_100C_1v60_1v65 strong_fast ci
+    ibis $pad
 }
 
 # what a check of a built view needs: its corner, header, files and ports
@@ -744,7 +763,7 @@ proc kopje::flow::check_setup {pad corner_name} {
             error "$file not found; run kopje views $name first"
         }
     }
-    kopje::pool::init -root [build]
+    pool_start
     return [dict create name $name pad_pin [dict get $pad pad] corner $corner \
         header [kopje::corners::header [kopje::kit::path io_lib [dict get $corner file]]] \
         netlist $netlist liberty $liberty ports [ports $pad $netlist]]
@@ -969,7 +988,7 @@ proc kopje::flow::reduction {pad {bench 0}} {
     set corner [kopje::corners::find [kopje::corners::shipped [dict get $pad liberty]] $corner_name]
     set header [kopje::corners::header [kopje::kit::path io_lib [dict get $corner file]]]
     netlist $pad
-    kopje::pool::init -root [build]
+    pool_start
     set unit [dict get $header scale capacitance]
     set pad_pin [dict get $pad pad]
     set arc [list OUT $pad_pin]
@@ -1247,3 +1266,5 @@ proc kopje::flow::signoff_netlist {} {
     }
     return $netlist
 }
+
+source [file join [file dirname [info script]] flow_iv.tcl]

@@ -4,7 +4,7 @@ package require Tcl 8.6
 package require kopje::spiceout
 
 namespace eval kopje::pool {
-    namespace export init submit wait result run key includes running
+    namespace export init submit wait result run key includes running busy root
 
     # Written into every run folder and hashed into every key. num_threads
     # is set here as well as in the deck, because ngspice accepts it here.
@@ -967,6 +967,21 @@ proc kopje::pool::run {text args} {
 
 # Running jobs with their folders. The pid is that of ngspice itself,
 # so a signal to it stops the run.
+# whether runs are queued or running, and under which root
+proc kopje::pool::busy {} {
+    variable active
+    variable queue
+    return [expr {$active > 0 || [llength $queue] > 0}]
+}
+
+proc kopje::pool::root {} {
+    variable settings
+    if {![dict exists $settings root]} {
+        return ""
+    }
+    return [dict get $settings root]
+}
+
 proc kopje::pool::running {} {
     variable jobs
     set found [dict create]
