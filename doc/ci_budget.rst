@@ -1,13 +1,14 @@
 CI budget
 =========
 
-``.ci/run`` must end within 60 minutes on a two-core machine. The figures
-below come from one run of ``.ci/run`` on a fresh clone of commit
-``8f2996c`` (the switch to the reduced extraction), with ``HOME`` an empty
-folder and the run held to two cores by ``taskset -c 0,1``, on 2026-12-20.
-The build folder and the ngspice cache started empty, so every deck ran. The
-step times are the ones ``.ci/run`` prints, and the whole run took 32 min
-27 s.
+``.ci/run`` must end within 60 minutes on a two-core machine, and a part
+that would take it past 50 minutes moves work to ``signoff/release.toml``
+first. The figures below come from one run of ``.ci/run`` on a fresh clone
+of commit ``6f98990`` (the I-V tables and the IBIS file's I-V part), with
+``HOME`` an empty folder and the run held to two cores by ``taskset -c
+0,1``, on 2026-12-21. The build folder and the ngspice cache started empty,
+so every deck ran. The step times are the ones ``.ci/run`` prints, and the
+whole run took 45 min 41 s.
 
 .. list-table::
    :header-rows: 1
@@ -17,56 +18,80 @@ step times are the ones ``.ci/run`` prints, and the whole run took 32 min
      - Time
      - Plan
    * - install
-     - apt packages, already present
-     - 5 s
+     - apt packages (already present), and the test-only virtual
+       environment with the independent IBIS parser
+     - 18 s
      -
    * - ``make check``
-     - 548 unit tests; the pool, extraction and threestate files run tiny
-       ngspice decks and Magic on a one-transistor cell
-     - 14 s
+     - 793 unit tests; the pool, extraction, threestate and playback files
+       run small ngspice decks and Magic on a one-transistor cell
+     - 47 s
      - 1 min
    * - ``make views``
-     - the schematic netlist, Magic's extraction (24 s) and its two
-       prepared netlists, the corner table, 3 pin-capacitance decks and
-       7 OUT-to-PAD decks on the committed grid (each with 3 slews, rise and
-       fall in one transient); 1,121 s of ngspice on the two workers
-     - 10 min 11 s
-     - 2 min extraction, 6 min Liberty
+     - the schematic netlist, Magic's extraction and its two prepared
+       netlists, the corner table, the three I-V decks of the 1v8 family
+       (323 s at ss, 419 s at tt, 331 s at ff), 3 pin-capacitance decks,
+       7 OUT-to-PAD decks on the committed grid, 2 trip-point decks (108 s,
+       123 s) and the loaded pulldown point (20 s); 2,426 s of ngspice on
+       the two workers
+     - 21 min 50 s
+     - 2 min extraction, 6 min Liberty, 4 min I-V, part of 11 min for the
+       thresholds
    * - ``kopje check lookup``
      - 6 decks of one transient each, and 6 OpenSTA runs
-     - 2 min 45 s
+     - 2 min 33 s
      - 3 min with the three-state check
    * - ``kopje check threestate``
      - 1 deck of one 480 ns transient
-     - 1 min 47 s
+     - 1 min 56 s
      -
    * - ``kopje check extraction``
-     - PAD's capacitance on the reduced and on the full extraction
-       (28 s and 76 s); since then the reduced deck is the Liberty run's
-       own and comes from the cache
-     - 1 min 18 s
+     - PAD's capacitance on the full extraction (69 s); the reduced deck
+       comes from the cache
+     - 1 min 10 s
+     -
+   * - ``kopje check loaded``
+     - the loaded pulldown point and the I-V decks, all from the cache
+     - 5 s
+     -
+   * - independent IBIS reader
+     - ecdtools reads the written file and agrees on 1,380 figures
+     - under 1 s
      -
    * - ``signoff run signoff/ci.toml``
-     - liberty, logic (161 s), arcs (966 s of checking, 10 items)
-     - 16 min 7 s
-     - 18 min
+     - liberty, logic (200 s), the ``clampdc`` bench at three corners
+       (215 s, beside the logic check), arcs (921 s, 10 items) and the three
+       planted faults (100 s)
+     - 17 min 2 s
+     - 18 min with the faults, 1 min for the clamp-DC playback
    * - Total
      -
-     - 32 min 27 s
+     - 45 min 41 s
      - 55 min in the plan for all parts
 
-The reduced extraction keeps the schematic's cost, so the Liberty decks take
-about what they took on the schematic (104 s to 163 s a deck against 81 s
-on average before, the larger figures at the heavy loads, whose windows are
-longer), and the committed grid needs 7 decks where the refinement needed
-14. No ngspice session comes near signoff's 30-minute limit (the longest
-in this run was 163 s), so the signoff configurations set no ``patience``.
+``make views`` submits the I-V decks before the Liberty runs, so both
+workers stay busy: the pool runs them first, and the Liberty decks fill the
+worker that the third I-V deck leaves free. The I-V decks are the largest
+single runs. A DC sweep of the extraction needs gmin stepping at most
+points, and at tt the transient operating point at every point, so the
+sweeps are slow ramps of 100 us each way with samples at most 100 ns apart
+(``doc/ibis.rst``). Doubling the largest step from 50 ns to 100 ns took
+each deck from 518 s to 629 s down to 358 s to 459 s, both times with the
+three decks running beside other work on this machine.
+No ngspice session comes near signoff's 30-minute limit (the longest in
+this run was 419 s), so the signoff configurations set no ``patience``.
 
-Work not yet built adds to this figure: the plan puts the I-V tables,
-waveforms, C_comp, playback, kit comparison, timed path and planted
-faults at about 25 minutes more, which would pass the 50-minute mark. The
-part that takes the run past 50 minutes moves work to
-``signoff/release.toml`` first, in the order the plan gives.
+Since this run, the clamp-DC playback deck no longer loads the combined
+model library (it holds no transistors), which took its run from about 12 s
+to under 5 s a corner; nothing was added to CI.
+
+The run is 4 min 19 s under the 50-minute mark, so no work moved to
+``signoff/release.toml`` this time. The parts still to come (waveforms,
+C_comp, the transient playback, the kit comparison, the timed output path
+and the Yosys mapping) will pass it. The plan's order for moving work out is
+the planted faults first, keeping one for each check in CI, and then the
+max corner of the IBIS family. The clamp-DC playback at every family corner
+and its three faults together cost about 2 minutes here.
 
 The release run (``make release``) adds the grid refinement (14 OUT-to-PAD
 decks) and the reduction comparison (8 delay decks and 2 capacitance decks,

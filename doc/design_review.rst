@@ -31,10 +31,13 @@ part not built yet names that part, and that part stands in
        ranges and reduced separately, but an IBIS table has one voltage
        column of at most 100 rows.
      - high
-     - All corners of a family are swept on one grid over the widest range,
-       and rows are placed jointly.
-     - The I-V part (a test that the written tables have one column set, at
-       most 100 rows, typ filled at both ends).
+     - All corners of a family are swept on one 2.5 mV lattice over the
+       widest range, and rows are placed jointly. The rail-referenced
+       tables reach down to Vmin - 2 Vmax (-2.25 V), so that every corner
+       is read without extrapolation (``doc/ibis.rst``).
+     - ``tests/iv.test`` (joint rows, the corner order changing the columns
+       only, at most 100 rows) and ``tests/ibis.test`` (the writer and the
+       reader refuse 101 rows and a row without typ).
    * - 3
      - The reduction tolerance. A percentage of a clamp table's range lets a
        segment across the diode knee write milliamps where the netlist leaks
@@ -42,16 +45,25 @@ part not built yet names that part, and that part stands in
      - high
      - One departure limit in amperes for all tables of a model, derived
        from the endpoint budget, plus 1 uA between 0 and VDDIO for the clamp
-       tables. Needing more than 100 rows is an error.
-     - The I-V part (a diode-plus-resistor case) and the endpoint check.
+       tables. Needing more than 100 rows is an error. On the extraction the
+       limit (12.03 uA) cannot be met outside 0 V to VDDIO with 100 rows,
+       because the clamp diodes' knees reach about an ampere, so there a
+       table is held to the larger of the limit and a share of its state's
+       measured current, and the shortfall stands in ``signoff/pending``.
+       Inside 0 V to VDDIO nothing is relaxed.
+     - ``tests/iv.test`` (a diode-plus-resistor case within 1 uA between 0
+       and VDDIO, a case just past the row budget, the share ladder); the
+       endpoint check comes with the waveform part.
    * - 4
      - The clamp-DC bound in the wrong unit, and no driver-off case.
      - high
      - The bound is in amperes (twice the departure limit or 1% of the local
        current), and the clamp-DC playback runs with the driver low, high
        and off.
-     - The clamp-DC playback bench with the planted double-count fault (I-V
-       part).
+     - The ``clampdc`` bench and ``clamp_dc`` spec row in
+       ``signoff/ci.toml`` at every corner of the 1v8 family, and the three
+       planted faults (double-counted clamp, [Pullup] not referenced to
+       VDDIO, milliamperes written as amperes) in its faults check.
    * - 5
      - Two ``.temp`` lines. ngspice 45 keeps the last one silently, and a run
        rescued only by the transient operating point would have been thrown
@@ -122,11 +134,14 @@ part not built yet names that part, and that part stands in
      - No run measures the receiver thresholds Vinl and Vinh, and playback
        takes crossings at the written thresholds, so a wrong pair can pass.
      - high
-     - The rule is taken into the IBIS part: slow PAD sweeps up and down at
-       every family corner, Vinl and Vinh from the extreme trip points of
-       IN, checked against a separate transistor run.
-     - The I-V part; the rule stands in ``signoff/pending``
-       (``kopje:ibis:gpiov2/thresholds``).
+     - Slow PAD ramps up and down at every family corner give the trip
+       points of IN, and Vinl and Vinh are the extreme ones, each checked
+       by a run ten times slower. The trip points move with the ramp rate
+       (about 20 mV a decade), so the file states the rate, and the missing
+       DC trip point stands in ``signoff/pending``
+       (``kopje:ibis:gpiov2/thresholds/rate``).
+     - ``bin/kopje ibis gpiov2`` (the slower run within 30 mV); the choice
+       of the extremes in ``tests/ibisflow.test``.
    * - R2.3
      - The PAD load index had no stated convention. OpenSTA adds PAD's
        written capacitance to the net of a bidirect pin, so a table taken
@@ -187,5 +202,6 @@ part not built yet names that part, and that part stands in
      - C_comp's min and max hold the smallest and largest values, each with
        a comment naming its corner, and the min/max test holds it to
        min <= typ <= max.
-     - The I-V part (the min/max test) and the IBIS reader; both stand in
-       ``signoff/pending``.
+     - The min/max test of the I-V tables is in ``tests/iv.test`` (two
+       unequal corners in both orders). C_comp and its own test come with
+       the waveform part, which stands in ``signoff/pending``.

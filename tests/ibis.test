@@ -350,7 +350,7 @@ test ibis-3.1 {scale letters, units, trailing comments and loose keyword spellin
         [dict get $read source] [dict get $read notes] [dict get $read incomplete] \
         [dict get $read package_note] [dict get $model comments] [dict get $pulldown comments] \
         [dict get $model model_type] [dict get $model enable] [dict get $read pins] [dict get $read missing]
-} -result {1 1 1 {{-1.95 -1.5 -1.2 NA} {0.0 0.0 0.0 0.0}} {written by hand for tests/ibis.test} {{First notes line.} {  Second notes line, indented.}} {{no [Pullup] or [Ramp]}} {{die only}} {{first model comment} {} {  indented model comment}} {{pulldown comment}} I/O Active-Low {{1 PAD fast} {2 VDDIO power} {3 VSSIO GND}} {{fast {[Pullup]}} {fast {[Ramp]}}}}
+} -result {1 1 1 {{-1.95 -1.5 -1.2 NA} {0.0 0.0 0.0 0.0}} {a test input of tests/ibis.test} {{First notes line.} {  Second notes line, indented.}} {{no [Pullup] or [Ramp]}} {{die only}} {{first model comment} {} {  indented model comment}} {{pulldown comment}} I/O Active-Low {{1 PAD fast} {2 VDDIO power} {3 VSSIO GND}} {{fast {[Pullup]}} {fast {[Ramp]}}}}
 
 test ibis-3.2 {a line of 80 characters is read} -body {
     dict get [kopje::ibis::read [case line_80]] component

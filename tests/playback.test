@@ -190,12 +190,12 @@ test playback-4.1 {a deck of 100-row tables and 300 points keeps every line with
     list [long_lines $deck] [lindex [split $deck \n] 0] [regexp -line {^\* table clampdc dc start=0 stop=299 points=300$} $deck]
 } -result {{} {* gpiov2 clamp DC playback, tt 25C, VDDIO 1.80} 1}
 
-test playback-4.2 {the deck takes the models, the temperature and the chosen column} -body {
+test playback-4.2 {the deck takes the temperature and the chosen column, and loads no models} -body {
     set deck [kopje::playback::clamp_dc_deck $fields $tables max $vddio {-0.8 2.7}]
-    list [regexp -line {^\.lib \S+/combined/sky130\.lib\.spice tt$} $deck] \
+    list [regexp -line {^\.lib } $deck] \
         [regexp -all -line {^\.temp 25$} $deck] \
         [regexp -line {^bpulldownpadlow padlow 0 i = pwl\(v\(padlow\),\n\+ -1\.8, -0\.036, 0, 0, 0\.5, 0\.024,} $deck]
-} -result {1 1 1}
+} -result {0 1 1}
 
 test playback-4.3 {rail tables are indexed by VDDIO minus the pad voltage} -body {
     set deck [kopje::playback::clamp_dc_deck $fields $tables typ $vddio {-0.8 2.7}]
@@ -265,7 +265,7 @@ proc line {x0 y0 x1 y1 x} {
     expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}
 }
 
-# Worked by hand from model.tcl, one segment a table. The rail tables are
+# Worked out from model.tcl, one segment a table. The rail tables are
 # read at VDDIO - v, given after each point.
 set probes {-2.1 -0.8 0.25 2.7 3.95}
 set hand [dict create]
@@ -388,4 +388,5 @@ test playback-6.5 {every deck of the runs keeps its lines within 80 characters} 
     }
 } -result {0 0 0}
 
+file delete -force [file join [configure -tmpdir] playback]
 cleanupTests

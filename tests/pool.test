@@ -69,6 +69,12 @@ test pool-1.4 {an unknown option is refused} -body {
     kopje::pool::init -root [fresh_root init] -threads 2
 } -returnCodes error -match glob -result {pool: unknown option "-threads"*}
 
+test pool-1.5 {an idle pool is not busy and names its root} -body {
+    set root [fresh_root init]
+    kopje::pool::init -root $root -workers 1 -progress 0
+    list [kopje::pool::busy] [string equal [kopje::pool::root] [file normalize $root]]
+} -result {0 1}
+
 # numbers and declarations
 test pool-2.1 {SPICE numbers with and without suffixes} -body {
     lmap text {2.5n 1meg 1MEG 10k 3m 1u 7p 2f 1.5 -2e-3 1t 1g 1mil .5} {
@@ -216,9 +222,11 @@ test pool-5.1 {five stepping decks run together through two workers} -setup {
         dict set stepping $name [kopje::pool::submit [deck $name.sp] -temp 25 -label $name]
     }
     set busy [dict size [kopje::pool::running]]
+    set queued [kopje::pool::busy]
     kopje::pool::wait
-    list $busy [lmap name [dict keys $stepping] {dict get [kopje::pool::result [dict get $stepping $name]] status}]
-} -result {2 {ok ok ok ok ok}}
+    list $busy $queued [kopje::pool::busy] \
+        [lmap name [dict keys $stepping] {dict get [kopje::pool::result [dict get $stepping $name]] status}]
+} -result {2 1 0 {ok ok ok ok ok}}
 
 foreach {number name methods} {
     2 gmin             gmin

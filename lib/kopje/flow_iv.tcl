@@ -118,13 +118,19 @@ proc kopje::flow::deck_time {time} {
     return [expr {double([format %.6g $time])}]
 }
 
+# the nodes of the pins an I-V, trip or loaded deck drives or reads
+proc kopje::flow::iv_nodes {pad} {
+    set pad_pin [dict get $pad pad]
+    return [dict create OUT out OE_N oe_n INP_DIS inp_dis IN in $pad_pin [kopje::deck::node $pad_pin]]
+}
+
 # The I-V deck of one corner: every driver state, its check points and the
 # trip points in one transient.
 proc kopje::flow::iv_deck {pad corner netlist ports model lo hi} {
     variable iv_max_step
     lassign [kopje::arcs::supply_sources $pad $corner] supplies voltages
     set pad_pin [dict get $pad pad]
-    set nodes [dict create OUT out OE_N oe_n INP_DIS inp_dis IN in $pad_pin [kopje::deck::node $pad_pin]]
+    set nodes [iv_nodes $pad]
     set instance [kopje::deck::instance $pad $ports $nodes $model]
     set core [dict get $voltages [rail_node $pad OUT]]
     foreach pin {OE_N INP_DIS} {
@@ -313,7 +319,7 @@ proc kopje::flow::threshold_deck {pad corner netlist ports model vlow vhigh slow
     variable threshold_margin
     lassign [kopje::arcs::supply_sources $pad $corner] supplies voltages
     set pad_pin [dict get $pad pad]
-    set nodes [dict create OUT out OE_N oe_n INP_DIS inp_dis IN in $pad_pin [kopje::deck::node $pad_pin]]
+    set nodes [iv_nodes $pad]
     set instance [kopje::deck::instance $pad $ports $nodes $model]
     set core [dict get $voltages [rail_node $pad OUT]]
 
@@ -437,6 +443,35 @@ proc kopje::flow::iv_model {pad model family} {
         limit $limit partition $partition columns $columns]
 }
 
+# The written IBIS file of a family, read back, and its model of MODEL
+proc kopje::flow::written_model {pad model family} {
+    set path [ibis_path $pad $family]
+    if {![file isfile $path]} {
+        error "$path not found; run kopje ibis [dict get $pad name] first"
+    }
+    set data [kopje::ibis::read $path]
+    set model_name [ibis_model_name $pad $model]
+    foreach entry [dict get $data models] {
+        if {[dict get $entry name] eq $model_name} {
+            return [list $data $entry]
+        }
+    }
+    error "$path has no model $model_name"
+}
+
+# The fine sweeps of a family as kopje::iv takes them, and each corner
+proc kopje::flow::fine_family {pad model family {netlist ""}} {
+    set family_data [dict create]
+    set corners [dict create]
+    dict for {key run} [iv_runs $pad $model $family $netlist] {
+        lassign $run corner plan result
+        set fine [iv_fine $pad $corner $plan $result]
+        dict set family_data $key [dict filter $fine key vddio volts off low high]
+        dict set corners $key $corner
+    }
+    return [list $family_data $corners]
+}
+
 # The clamp-DC playback at one corner: the written IBIS model's tables as
 # ngspice table sources, swept half-way between table rows with the driver
 # low, high and off, against the transistor netlist's fine sweeps at the
@@ -447,20 +482,8 @@ proc kopje::flow::clamp_dc_check {pad corner_name model family} {
     package require kopje::playback
     set name [dict get $pad name]
     set path [ibis_path $pad $family]
-    if {![file isfile $path]} {
-        error "$path not found; run kopje ibis $name first"
-    }
-    set data [kopje::ibis::read $path]
-    set model_name [ibis_model_name $pad $model]
-    set found ""
-    foreach entry [dict get $data models] {
-        if {[dict get $entry name] eq $model_name} {
-            set found $entry
-        }
-    }
-    if {$found eq ""} {
-        error "$path has no model $model_name"
-    }
+    lassign [written_model $pad $model $family] data found
+    set model_name [dict get $found name]
     set corners [family_corners $pad $family]
     set corner [kopje::corners::find $corners $corner_name]
     set vddio [dict get $corner supplies VDDIO]
@@ -478,13 +501,7 @@ proc kopje::flow::clamp_dc_check {pad corner_name model family} {
     if {[info exists env(SIGNOFF_NETLIST)]} {
         set netlist [signoff_netlist]
     }
-    set runs [iv_runs $pad $model $family $netlist]
-    set family_data [dict create]
-    dict for {key run} $runs {
-        lassign $run run_corner plan result
-        set fine [iv_fine $pad $run_corner $plan $result]
-        dict set family_data $key [dict filter $fine key vddio volts off low high]
-    }
+    lassign [fine_family $pad $model $family $netlist] family_data
     set limit [dict get [kopje::iv::departure_limit $family_data] limit]
     set fine [dict get $family_data $corner_name]
     set fine_volts [dict get $fine volts]
@@ -834,7 +851,7 @@ proc kopje::flow::loaded_deck {pad corner netlist ports model} {
     variable loaded_stop
     lassign [kopje::arcs::supply_sources $pad $corner] supplies voltages
     set pad_pin [dict get $pad pad]
-    set nodes [dict create OUT out OE_N oe_n INP_DIS inp_dis IN in $pad_pin [kopje::deck::node $pad_pin]]
+    set nodes [iv_nodes $pad]
     set core [dict get $voltages [rail_node $pad OUT]]
     set values [kopje::arcs::common_fields $pad $corner $netlist \
         "[dict get $pad name] driver low into [format %g $loaded_resistance] ohm to VDDIO,\
@@ -877,31 +894,11 @@ proc kopje::flow::loaded_check {pad result ibis_model column vddio limit} {
 # against the written file
 proc kopje::flow::loaded_point_check {pad model family} {
     set name [dict get $pad name]
-    set path [ibis_path $pad $family]
-    if {![file isfile $path]} {
-        error "$path not found; run kopje ibis $name first"
-    }
-    set data [kopje::ibis::read $path]
-    set model_name [ibis_model_name $pad $model]
-    set found ""
-    foreach entry [dict get $data models] {
-        if {[dict get $entry name] eq $model_name} {
-            set found $entry
-        }
-    }
-    if {$found eq ""} {
-        error "$path has no model $model_name"
-    }
+    lassign [written_model $pad $model $family] data found
+    set model_name [dict get $found name]
 
     # the departure limit from the fine sweeps, and the min column's corner
-    set runs [iv_runs $pad $model $family]
-    set family_data [dict create]
-    set corners [dict create]
-    dict for {key run} $runs {
-        lassign $run corner plan result
-        dict set family_data $key [dict filter [iv_fine $pad $corner $plan $result] key vddio volts off low high]
-        dict set corners $key $corner
-    }
+    lassign [fine_family $pad $model $family] family_data corners
     set limit [dict get [kopje::iv::departure_limit $family_data] limit]
     set corner ""
     dict for {key candidate} $corners {

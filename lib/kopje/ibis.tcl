@@ -1,5 +1,6 @@
 # IBIS 3.2 writer and strict reader
 package require Tcl 8.6
+package require kopje::netlist
 package provide kopje::ibis 0.1
 
 namespace eval kopje::ibis {
@@ -295,21 +296,8 @@ proc kopje::ibis::write {path data} {
         error "ibis: $path is a folder"
     }
 
-    # Write beside the target and rename, so a reader never sees half a file
-    file mkdir [file dirname $path]
-    set temporary $path.tmp[pid]
-    set channel [open $temporary w]
-    try {
-        fconfigure $channel -translation lf -encoding ascii
-        puts -nonewline $channel "[join $lines \n]\n"
-        close $channel
-        file rename -force $temporary $path
-    } on error {message options} {
-        catch {close $channel}
-        file delete $temporary
-        return -options $options $message
-    }
-    return $path
+    # the rendered lines are plain ASCII, checked line by line
+    return [kopje::netlist::write_atomic $path "[join $lines \n]\n"]
 }
 
 # The lines of the file, every one checked against the IBIS 3.2 rules
@@ -1078,7 +1066,9 @@ proc kopje::ibis::require_complete {data} {
 }
 
 # A table as an IBIS simulator evaluates it: linear between rows, and
-# extended past both ends along the end segments
+# extended past both ends along the end segments. The checks read tables
+# through this one, which kopje::iv's partition does not share, so a fault
+# in one evaluation is not hidden by the same fault in the other.
 proc kopje::ibis::evaluate {rows column volts} {
     variable columns
     if {![dict exists $columns $column]} {

@@ -949,8 +949,13 @@ proc kopje::iv::partition {family step limit {max_rows 100}} {
 
     set clamps [read_clamps $data $step $ground $power $rail_low $rail_high]
 
+    # The driver tables absorb the clamps' reduction error, which outside the
+    # window is a fraction of the clamp current, so their own fraction is
+    # taken of the measured current of their state (references).
+
     # pulldown
     set targets [dict create]
+    set references [dict create]
     dict for {corner entry} $data {
         set vddio [dict get $entry steps]
         set first [dict get $entry first]
@@ -959,31 +964,23 @@ proc kopje::iv::partition {family step limit {max_rows 100}} {
         set ground_clamp [dict get $clamps $corner ground]
         set power_clamp [dict get $clamps $corner power]
         set column {}
+        set reference {}
         for {set pad $ground_low} {$pad <= $ground_high} {incr pad} {
-            lappend column [expr {[lindex $measured [expr {$pad - $first}]]
+            set current [lindex $measured [expr {$pad - $first}]]
+            lappend reference $current
+            lappend column [expr {$current
                 - [lindex $ground_clamp [expr {$pad - $offset}]]
                 - [lindex $power_clamp [expr {$vddio - $pad - $rail_low}]]}]
         }
         dict set targets $corner $column
-    }
-    # The driver tables absorb the clamps' reduction error, which outside the
-    # window is a fraction of the clamp current, so their own fraction is
-    # taken of the measured current of their state.
-    set references [dict create]
-    dict for {corner entry} $data {
-        set first [dict get $entry first]
-        set measured [dict get $entry low]
-        set column {}
-        for {set pad $ground_low} {$pad <= $ground_high} {incr pad} {
-            lappend column [lindex $measured [expr {$pad - $first}]]
-        }
-        dict set references $corner $column
+        dict set references $corner $reference
     }
     set pulldown [place Pulldown $ground_low $ground_high $step $data $targets $limit $max_rows \
         $references]
 
     # pullup
     set targets [dict create]
+    set references [dict create]
     dict for {corner entry} $data {
         set vddio [dict get $entry steps]
         set first [dict get $entry first]
@@ -992,24 +989,17 @@ proc kopje::iv::partition {family step limit {max_rows 100}} {
         set ground_clamp [dict get $clamps $corner ground]
         set power_clamp [dict get $clamps $corner power]
         set column {}
+        set reference {}
         for {set rail $rail_low} {$rail <= $rail_high} {incr rail} {
             set pad [expr {$vddio - $rail}]
-            lappend column [expr {[lindex $measured [expr {$pad - $first}]]
+            set current [lindex $measured [expr {$pad - $first}]]
+            lappend reference $current
+            lappend column [expr {$current
                 - [lindex $ground_clamp [expr {$pad - $offset}]]
                 - [lindex $power_clamp [expr {$rail - $rail_low}]]}]
         }
         dict set targets $corner $column
-    }
-    set references [dict create]
-    dict for {corner entry} $data {
-        set vddio [dict get $entry steps]
-        set first [dict get $entry first]
-        set measured [dict get $entry high]
-        set column {}
-        for {set rail $rail_low} {$rail <= $rail_high} {incr rail} {
-            lappend column [lindex $measured [expr {$vddio - $rail - $first}]]
-        }
-        dict set references $corner $column
+        dict set references $corner $reference
     }
     set pullup [place Pullup $rail_low $rail_high $step $data $targets $limit $max_rows \
         $references]

@@ -173,14 +173,15 @@ proc kopje::playback::clamp_dc_deck {fields tables column vddio volts} {
         error "playback: the deck fields are not a dict: $fields"
     }
     set values [dict create]
-    foreach key {TITLE MODELS PROCESS TEMP SOLVER} {
+    foreach key {TITLE TEMP SOLVER} {
         if {![dict exists $fields $key]} {
             error "playback: the deck fields lack $key"
         }
         dict set values $key [dict get $fields $key]
     }
 
-    # common_fields also names a netlist, which this deck does not include
+    # common_fields also names the models and a netlist, which this deck,
+    # having no transistors, does not load
     foreach key [dict keys $fields] {
         if {$key ni {TITLE MODELS PROCESS TEMP SOLVER NETLIST}} {
             error "playback: the deck has no field $key"

@@ -2,8 +2,8 @@
 | scale letters, units, E notation, trailing comments and loose keyword case
 [File name]  good.ibs
 [File Rev]   1.0
-[Source]   written by hand
-  for tests/ibis.test
+[Source]   a test input
+  of tests/ibis.test
 [Notes]
 First notes line.
   Second notes line, indented.

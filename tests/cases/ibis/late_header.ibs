@@ -3,7 +3,7 @@
 [File Name]         late_header.ibs
 [File Rev]          1.0
 [Source]
-written by hand for tests/ibis.test
+a test input of tests/ibis.test
 [Component]         padx
 [Notes]
 A late note.

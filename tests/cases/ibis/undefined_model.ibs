@@ -3,7 +3,7 @@
 [File Name]         undefined_model.ibs
 [File Rev]          1.0
 [Source]
-written by hand for tests/ibis.test
+a test input of tests/ibis.test
 [Component]         padx
 [Manufacturer]      kopje-io tests
 [Package]
