@@ -741,8 +741,9 @@ proc kopje::flow::report {pad corner model farads points runs grid pad_figures} 
     log "wrote $path"
 }
 
-# The main job on a pad: its prepared netlist, corner table and the CI
-# sample's Liberty view.
+# The main job on a pad: its prepared netlist, corner table, the CI
+# sample's Liberty view and the IBIS file. The I-V decks are queued before
+# the Liberty runs, so the two workers share both.
 proc kopje::flow::views {pad} {
     corners $pad
     netlist $pad

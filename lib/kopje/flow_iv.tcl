@@ -256,7 +256,7 @@ proc kopje::flow::iv_runs {pad model family {netlist ""}} {
 }
 
 # Fine data of one corner from its I-V deck: the averaged ramps of each
-# driver state on the lattice, the trip points of IN and the DC checks.
+# driver state on the lattice, the trip points of IN and the check points.
 proc kopje::flow::iv_fine {pad corner plan result} {
     variable iv_lattice
     set pad_node [kopje::deck::node [dict get $pad pad]]
@@ -298,22 +298,21 @@ proc kopje::flow::iv_fine {pad corner plan result} {
     # movement over the hold's last third
     set checks {}
     foreach hold [dict get $plan holds] {
-        dict with hold {}
-        set last [expr {$end - ($end - $start) / 3.0}]
+        set start [dict get $hold start]
+        set end [dict get $hold end]
         set settled [kopje::arcs::value_at $times $amps $end]
-        set before [kopje::arcs::value_at $times $amps $last]
-        lappend checks [dict create state $state volts $volts amps $settled \
-            movement [expr {abs($settled - $before)}]]
+        set before [kopje::arcs::value_at $times $amps [expr {$end - ($end - $start) / 3.0}]]
+        lappend checks [dict create state [dict get $hold state] volts [dict get $hold volts] \
+            amps $settled movement [expr {abs($settled - $before)}]]
     }
     dict set fine checks $checks
     return $fine
 }
 
 # The trip-point deck: driver off, input buffer on, the pad ramped from
-# below both trip points up past VHIGH and back down past VLOW, at a rate
-# SLOWDOWN times below the I-V ramps, sampled as finely in voltage.
-proc kopje::flow::threshold_deck {pad corner netlist ports model vlow vhigh slowdown} {
-    variable iv_ramp
+# below both trip points up past VHIGH and back down past VLOW, at the I-V
+# ramp's RATE over SLOWDOWN, sampled as finely in voltage.
+proc kopje::flow::threshold_deck {pad corner netlist ports model vlow vhigh rate slowdown} {
     variable iv_hold
     variable threshold_max_step
     variable threshold_margin
@@ -325,7 +324,7 @@ proc kopje::flow::threshold_deck {pad corner netlist ports model vlow vhigh slow
 
     set start [expr {$vlow - $threshold_margin}]
     set peak [expr {$vhigh + $threshold_margin}]
-    set rate [expr {6.15 / $iv_ramp / $slowdown}]
+    set rate [expr {$rate / $slowdown}]
     set max_step [expr {$threshold_max_step * $slowdown / 10.0}]
     set up_start $iv_hold
     set top [expr {$up_start + ($peak - $start) / $rate}]
@@ -650,8 +649,9 @@ proc kopje::flow::ibis_model {pad model family} {
     foreach corner_name [lsort -unique [list $vinh_corner $vinl_corner]] {
         set corner [dict get $corners $corner_name]
         set trip [dict get $fines $corner_name trip]
+        set rate [dict get [lindex [dict get $result runs $corner_name] 1] rate]
         lassign [threshold_deck $pad $corner $netlist $ports $model [dict get $trip fall] \
-            [dict get $trip rise] $kopje::flow::threshold_slowdown] deck plan
+            [dict get $trip rise] $rate $kopje::flow::threshold_slowdown] deck plan
         dict set check_jobs $corner_name [list [kopje::pool::submit $deck -temp [dict get $corner temp] \
             -label "$name input trip points $corner_name"] $plan]
     }
@@ -758,7 +758,8 @@ proc kopje::flow::ibis_model {pad model family} {
         voltage_range [lmap corner $column_corners {dict get $corner supplies VDDIO}] \
         tables $tables]
     return [dict create model $model_data lines $lines shortfalls $shortfalls \
-        figures [dict create limit $limit sum [dict get $sum ratio ratio] vinl $vinl vinh $vinh]]
+        figures [dict create limit $limit sum [dict get $sum ratio ratio] vinl $vinl vinh $vinh \
+            rate [dict get [lindex [dict get $result runs $vinh_corner] 1] rate]]]
 }
 
 # write what a failed check leaves, and say where it went
@@ -804,7 +805,8 @@ proc kopje::flow::ibis {pad} {
                 "Currents are positive into the pad." \
                 "Pullup and POWER_clamp voltages are VDDIO minus the pad voltage." \
                 "Vinh is the highest pad voltage at which IN rises on a ramp up of" \
-                "61.5 V/ms, and Vinl the lowest at which it falls on the way down," \
+                [format "%.3g V/ms, and Vinl the lowest at which it falls on the way down," \
+                    [expr {[dict get $measured figures rate] / 1e3}]] \
                 "over the family's corners. Slower ramps move both inwards, by" \
                 "about 20 mV for each decade of rate."] \
             incomplete $incomplete component [dict get $pad subckt] manufacturer $ibis_manufacturer \

@@ -456,7 +456,7 @@ proc kopje::iv::departure_limit {family {resistance 50} {share 0.0025}} {
 # The worst departure among the interior points of one segment, over
 # every column: ratio, position and column, then amperes, position and
 # column. A first worst stays on a tie.
-proc kopje::iv::scan {columns limits left right} {
+proc kopje::iv::segment_departure {columns limits left right} {
     set ratio 0.0
     set ratio_at -1
     set ratio_column -1
@@ -505,7 +505,7 @@ proc kopje::iv::select {volts names columns limits max_rows} {
         return [dict create rows $rows ratio {0.0 -1 -1} amps {0.0 -1 -1}]
     }
 
-    set segments [dict create 0 [list $last {*}[scan $columns $limits 0 $last]]]
+    set segments [dict create 0 [list $last {*}[segment_departure $columns $limits 0 $last]]]
     set count 2
     while 1 {
         set worst 0.0
@@ -530,8 +530,8 @@ proc kopje::iv::select {volts names columns limits max_rows} {
                 [format %.3g $amps] A, [format %.3g $ratio] times its limit, in\
                 [lindex $names $column] at [lindex $volts $position] V"
         }
-        dict set segments $left [list $position {*}[scan $columns $limits $left $position]]
-        dict set segments $position [list $right {*}[scan $columns $limits $position $right]]
+        dict set segments $left [list $position {*}[segment_departure $columns $limits $left $position]]
+        dict set segments $position [list $right {*}[segment_departure $columns $limits $position $right]]
         incr count
     }
 

@@ -965,8 +965,6 @@ proc kopje::pool::run {text args} {
     return $result
 }
 
-# Running jobs with their folders. The pid is that of ngspice itself,
-# so a signal to it stops the run.
 # whether runs are queued or running, and under which root
 proc kopje::pool::busy {} {
     variable active
@@ -982,6 +980,8 @@ proc kopje::pool::root {} {
     return [dict get $settings root]
 }
 
+# Running jobs with their folders. The pid is that of ngspice itself,
+# so a signal to it stops the run.
 proc kopje::pool::running {} {
     variable jobs
     set found [dict create]
