@@ -1,6 +1,7 @@
 # I-V tables, thresholds and the IBIS file of a pad's model family
 package require kopje::iv
 package require kopje::ibis
+package require kopje::playback
 
 namespace eval kopje::flow {
     # The pad ramps over its whole sweep range in iv_ramp, up and then down,
@@ -478,7 +479,6 @@ proc kopje::flow::fine_family {pad model family {netlist ""}} {
 # error, a miss is a figure.
 proc kopje::flow::clamp_dc_check {pad corner_name model family} {
     variable iv_lattice
-    package require kopje::playback
     set name [dict get $pad name]
     set path [ibis_path $pad $family]
     lassign [written_model $pad $model $family] data found
@@ -530,18 +530,11 @@ proc kopje::flow::clamp_dc_check {pad corner_name model family} {
     puts [join $lines \n]
 }
 
-# The limit a table is held to at one point: inside 0..VDDIO the clamps'
-# 1 uA (or the departure limit, if smaller) and the drivers' departure
-# limit; outside, the departure limit or the table's fraction of the
-# measured current, whichever is larger.
+# The limit a table is held to at one point, by kopje::iv's own rule
 proc kopje::flow::table_limit {table volts vddio limit fraction amps} {
-    if {$volts >= 0 && $volts <= $vddio} {
-        if {$table in {GND_clamp POWER_clamp}} {
-            return [expr {min($limit, 1e-6)}]
-        }
-        return $limit
-    }
-    return [expr {max($limit, $fraction * abs($amps))}]
+    variable iv_lattice
+    return [lindex [kopje::iv::limits $table $iv_lattice [list $volts] $vddio [list $amps] \
+        $limit $fraction] 0]
 }
 
 # Every check point against the ramps' fine data. The ramps must agree
@@ -627,8 +620,9 @@ proc kopje::flow::ibis_model {pad model family} {
     }
     lappend lines "largest half difference of the up and down ramps: [join $displacement {, }]"
     if {$misses} {
+        write_report $name iv_$family.txt $lines
         error "$name $model $family: $misses check points disagree with the ramps\
-            (build/reports/$name/iv_$family.txt)[report_anyway $name $family $lines]"
+            (build/reports/$name/iv_$family.txt)"
     }
 
     # thresholds from the I-V ramps, and a slower run at the corners that
@@ -679,8 +673,9 @@ proc kopje::flow::ibis_model {pad model family} {
         lappend lines [format "%s = %.4f V from %s; a run %g times slower gives %.4f V (%+.2f mV)" \
             $what $value $corner_name $kopje::flow::threshold_slowdown $second [expr {$difference / 1e-3}]]
         if {abs($difference) > $threshold_limit} {
+            write_report $name iv_$family.txt $lines
             error "$name $model: $what from the I-V ramp ($value V) and from the slower run ($second V)\
-                differ by more than [expr {$threshold_limit / 1e-3}] mV[report_anyway $name $family $lines]"
+                differ by more than [expr {$threshold_limit / 1e-3}] mV"
         }
     }
 
@@ -760,12 +755,6 @@ proc kopje::flow::ibis_model {pad model family} {
     return [dict create model $model_data lines $lines shortfalls $shortfalls \
         figures [dict create limit $limit sum [dict get $sum ratio ratio] vinl $vinl vinh $vinh \
             rate [dict get [lindex [dict get $result runs $vinh_corner] 1] rate]]]
-}
-
-# write what a failed check leaves, and say where it went
-proc kopje::flow::report_anyway {name family lines} {
-    write_report $name iv_$family.txt $lines
-    return ""
 }
 
 # The IBIS file of every family: the I-V part, read back through our own
@@ -886,7 +875,7 @@ proc kopje::flow::loaded_check {pad result ibis_model column vddio limit} {
     set model_amps [expr {[kopje::ibis::evaluate [dict get $tables Pulldown rows] $column $volts]
         + [kopje::ibis::evaluate [dict get $tables GND_clamp rows] $column $volts]
         + [kopje::ibis::evaluate [dict get $tables POWER_clamp rows] $column [expr {$vddio - $volts}]]}]
-    set bound [expr {max(2 * $limit, 0.01 * abs($amps))}]
+    set bound [kopje::playback::bound $limit $amps]
     set error [expr {$model_amps - $amps}]
     return [dict create volts $volts amps $amps model $model_amps error $error bound $bound \
         verdict [expr {abs($error) <= $bound ? "ok" : "miss"}]]

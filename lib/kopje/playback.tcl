@@ -5,7 +5,7 @@ package require kopje::spiceout
 package provide kopje::playback 0.1
 
 namespace eval kopje::playback {
-    namespace export midpoints clamp_dc_deck clamp_dc_read clamp_dc_judge clamp_dc_report
+    namespace export midpoints clamp_dc_deck clamp_dc_read clamp_dc_judge clamp_dc_report bound
 
     # ground-referenced and rail-referenced tables
     variable reference {Pulldown ground Pullup rail GND_clamp ground POWER_clamp rail}
@@ -275,6 +275,11 @@ proc kopje::playback::state_currents {what currents count} {
     }
 }
 
+# the clamp-DC bound at one transistor current
+proc kopje::playback::bound {limit amps} {
+    return [expr {max(2 * $limit, 0.01 * abs($amps))}]
+}
+
 proc kopje::playback::clamp_dc_judge {volts model transistor limit} {
     variable states
     if {![string is list $volts] || [llength $volts] == 0} {
@@ -297,7 +302,7 @@ proc kopje::playback::clamp_dc_judge {volts model transistor limit} {
     foreach state $states {
         foreach value $volts played [dict get $model $state] measured [dict get $transistor $state] {
             set error [expr {double($played) - double($measured)}]
-            set bound [expr {max(2 * $limit, 0.01 * abs($measured))}]
+            set bound [bound $limit $measured]
             set verdict [expr {abs($error) <= $bound ? "pass" : "miss"}]
             if {$verdict eq "miss"} {
                 incr misses
