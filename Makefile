@@ -21,10 +21,19 @@ check: setup
 	$(TCLSH) tests/all.tcl
 
 # the release run: the CI sample's load axis refined again (its grid is
-# committed under views/), the reduction comparison, and signoff's release
-# configuration, which passes only with signoff/pending empty
-release: setup
+# committed under views/), the Liberty view at the kit comparison's other
+# shipped corners on the release grid, the schematic's view at the CI
+# sample's corner as a second opinion, the reduction comparison, and
+# signoff's release configuration, which passes only with signoff/pending
+# empty
+RELEASE_CORNERS = tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00 ff_ff_n40C_1v95_5v50
+
+release: views
 	$(TCLSH) bin/kopje liberty $(PAD) ss_ss_100C_1v60_1v65 strong_fast refine
+	for corner in $(RELEASE_CORNERS); do \
+		$(TCLSH) bin/kopje liberty $(PAD) $$corner strong_fast release || exit 1; \
+	done
+	$(TCLSH) bin/kopje liberty $(PAD) ss_ss_100C_1v60_1v65 strong_fast refine schematic
 	$(TCLSH) bin/kopje reduction $(PAD)
 	signoff run signoff/release.toml --release
 

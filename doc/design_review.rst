@@ -163,12 +163,15 @@ part not built yet names that part, and that part stands in
        kit's own index do. With about 2.07 pF on PAD the two differ at every
        CI point, so a correct table fails signoff over most of the range.
      - high
-     - The arcs items stand in ``signoff/pending`` as ``tool:`` rows with
-       what was measured, and the lookup check stands in for them and gates
-       CI. It checks both edges at the lightest grid point, at the midpoint
-       of every load interval where a table's slope changes by more than a
-       factor of two, and at one point between input transitions, each
-       within 5% or 2 ps.
+     - A written arc's items stand in ``signoff/pending`` as ``tool:``
+       rows with what was measured, and the lookup check stands in for them
+       and gates CI. It checks both edges at the lightest grid point, at the
+       midpoint of every load interval where a table's slope changes by
+       more than a factor of two, and at one point between input
+       transitions, each within 5% or 2 ps. It reads the characterised
+       view, so it keeps running while the kit comparison leaves the CI
+       corner's OUT-to-PAD arc out of the written library, as it does today
+       (``doc/kitref.rst``), and signoff has no arcs item of it to judge.
      - ``bin/kopje check lookup gpiov2`` in ``.ci/run``, which prints its
        point list; the point selection in ``tests/lookup.test``.
    * - 11

@@ -2,10 +2,13 @@ Liberty view of the gpiov2 pad
 ==============================
 
 The Liberty view holds one cell, ``sky130_fd_io__top_gpiov2``, at one corner
-per file. Today it carries the OUT-to-PAD combinational arc of the strong
-push-pull fast mode (DM=110, SLOW=0) at ``ss_ss_100C_1v60_1v65``, with the
-``when`` condition written the kit's way (``!OE_N & DM[2] & DM[1] & !DM[0] &
-!SLOW``). Every figure comes from our ngspice runs on the characterised
+per file. Today we characterise the OUT-to-PAD combinational arc of the
+strong push-pull fast mode (DM=110, SLOW=0) at ``ss_ss_100C_1v60_1v65`` in
+CI, and at ``tt_tt_025C_1v80_3v30``, ``ss_ss_100C_1v60_3v00`` and
+``ff_ff_n40C_1v95_5v50`` in the release run, with the ``when`` condition
+written the kit's way (``!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW``). An arc
+is written into the library only where it passes the comparison with the
+kit's table of the same corner (``doc/kitref.rst``). Every figure comes from our ngspice runs on the characterised
 netlist, the reduced capacitance-only extraction of the kit layout
 (``doc/netlist.rst``), with the combined sky130 library and KLU. The kit's
 shipped Liberty of the same corner is read for its operating conditions and
@@ -53,29 +56,57 @@ measured PAD capacitance or was refined for a PAD capacitance more than 2%
 away from it. At this corner the refined load index is 2.08, 2.81, 3.54,
 5, 8.75, 12.5 and 20 pF, so CI runs seven delay decks.
 
+At the kit comparison's other shipped corners the release run refines a
+grid that reaches 100 pF (``kopje liberty gpiov2 CORNER strong_fast
+release``): the first point, 5, 20 and 100 pF, refined the same way. Its
+axes are committed under ``views/gpiov2/`` too, where the release
+configuration's ``rebuilt`` check holds them. The refined load index is
+2.02, 3.51, 5, 8.75, 12.5, 20, 30, 40, 60 and 100 pF at
+``tt_tt_025C_1v80_3v30``, 2.05, 3.525, 5, 8.75, 12.5, 20, 30, 40, 60 and 100 pF at
+``ss_ss_100C_1v60_3v00`` and 1.95, 3.475, 5, 6.875, 8.75, 12.5, 20, 40, 60
+and 100 pF at ``ff_ff_n40C_1v95_5v50``.
+
 Pin capacitance
 ---------------
 
 Every input pin and the pad are measured by charge over swing. Each pin
-is ramped up and back down over 10 ns while the others rest, and the charge
-of the down ramp is subtracted from that of the up ramp, which removes the
-static current. The pad is measured with its driver off (OE_N high) in both
+is ramped from its rest level to the other rail and back, 10 ns each way,
+while the others rest, and the charge of the down ramp is subtracted from
+that of the up ramp, which removes the static current. A pin that rests
+high (OE_N, DM[2] and DM[1] in the strong modes) is therefore ramped down
+first. Every run then starts from the rest state, which ngspice needs at
+``tt_tt_025C_1v80_3v30``: with OE_N low beside a pad held at 0 V, gmin and
+source stepping both fail there and the transient operating point makes no
+progress. The pad is measured with its driver off (OE_N high) in both
 states of the input buffer. The file writes the figure with the buffer
 enabled (INP_DIS low), because the OUT-to-PAD runs hold INP_DIS low, so the
 index less the written capacitance is exactly the load each run had
 outside the pad. The figure with the buffer disabled is reported beside
 it.
 
+Characterised and written views
+-------------------------------
+
+``kopje liberty`` writes every measured arc into the characterised view
+under ``build/views/PAD/characterised/``, and the library under
+``build/views/PAD/liberty/`` less the timing groups of arcs that miss the
+kit comparison. At ``ss_ss_100C_1v60_1v65`` the OUT-to-PAD arc misses on
+its rise transitions, so the CI library and its committed sample hold the
+pins and their capacitances without a timing group, and the arc stands in
+``signoff/pending``. At ``ss_ss_100C_1v60_3v00`` it passes and is written.
+
 Checks that stand in for signoff
 --------------------------------
 
-Two of signoff's checks cannot judge this pad, and each has a row starting
-with ``tool:`` in ``signoff/pending``. One of our own checks stands in for
-each, runs in CI, and fails CI when it misses.
+Two of signoff's checks cannot judge this pad. Where signoff would judge a
+written item wrongly, the item has a row starting with ``tool:`` in
+``signoff/pending``, and one of our own checks stands in for it, runs in CI,
+and fails CI when it misses.
 
 - signoff's arcs rerun places the whole load index outside the pad, so it
   compares our table at total load X with a simulation at X plus the pad's
-  2.07 pF. ``bin/kopje check lookup gpiov2`` reads the written tables, lets
+  2.07 pF. ``bin/kopje check lookup gpiov2`` reads the characterised tables
+  (the written ones, wherever the arc is written), lets
   OpenSTA look them up at board loads, and runs ngspice with that board
   load outside the pad, for both edges. Its points are the lightest grid
   point, the midpoint of every load interval next to a place where a

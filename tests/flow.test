@@ -88,6 +88,26 @@ test flow-3.1 {a load index at or below the pad's own capacitance fails} -body {
         $grid 0.5e-12 0.6e-12 30e-9
 } -returnCodes error -match glob -result {*does not exceed the pin's own capacitance*}
 
+test flow-3.2 {a pin that rests high is ramped down and back up, a pin that rests low up and down} -body {
+    # OE_N rests at VCCHIB (1.6 V) and OUT at 0 V; each run must start from
+    # the rest state, and the plan's windows must follow the ramp.
+    set pad [kopje::pad::find gpiov2]
+    set corner [dict create name test process ss temp 100 supplies {VDDIO 1.65 VDDIO_Q 1.65
+        VDDA 1.65 VSWITCH 1.65 VCCD 1.6 VCCHIB 1.6 VSSIO 0 VSSIO_Q 0 VSSA 0 VSSD 0}]
+    set ports {AMUXBUS_A AMUXBUS_B ANALOG_EN ANALOG_POL ANALOG_SEL DM[2] DM[1] DM[0] ENABLE_H
+        ENABLE_INP_H ENABLE_VDDA_H ENABLE_VDDIO ENABLE_VSWITCH_H HLD_H_N HLD_OVR IB_MODE_SEL IN
+        IN_H INP_DIS OE_N OUT PAD PAD_A_ESD_0_H PAD_A_ESD_1_H PAD_A_NOESD_H SLOW TIE_HI_ESD
+        TIE_LO_ESD VCCD VCCHIB VDDA VDDIO VDDIO_Q VSSA VSSD VSSIO VSSIO_Q VSWITCH VTRIP_SEL}
+    lassign [kopje::flow::capacitance_rest $pad strong_fast] inputs rest
+    lassign [kopje::arcs::pin_capacitance_deck $pad $corner netlist.spice $ports "" {OUT OE_N} \
+        $rest 10e-9] deck plan
+    set waves [regexp -all -inline {alter @v(out|oe_n)\[pwl\] = \[ 0 [0-9.]+ 1e-09 [0-9.]+ 1.1e-08 [0-9.]+} $deck]
+    set windows [lmap key {up down} {
+        lmap table {cap_1 cap_2} {lmap time [dict get $plan $table $key] {format %.3g $time}}
+    }]
+    list [lmap {match node} $waves {set match}] {*}$windows
+} -result {{{alter @vout[pwl] = [ 0 0 1e-09 0 1.1e-08 1.6} {alter @voe_n[pwl] = [ 0 1.6 1e-09 1.6 1.1e-08 0}} {{1e-09 1.1e-08} {1.1e-08 2.1e-08}} {{1.1e-08 2.1e-08} {1e-09 1.1e-08}}}
+
 test flow-4.1 {a check before the views are built fails clearly} -body {
     set pad [dict replace [kopje::pad::find gpiov2] name nopad]
     kopje::flow::check_setup $pad ss_ss_100C_1v60_1v65
@@ -96,6 +116,19 @@ test flow-4.1 {a check before the views are built fails clearly} -body {
 test flow-4.2 {a check at a corner the kit does not ship fails clearly} -body {
     kopje::flow::check_setup [kopje::pad::find gpiov2] tt_tt_025C_1v80_1v80
 } -returnCodes error -match glob -result {*tt_tt_025C_1v80_1v80*}
+
+test flow-4.3 {an unknown netlist variant fails before any run} -body {
+    kopje::flow::liberty [kopje::pad::find gpiov2] ss_ss_100C_1v60_1v65 strong_fast refine layout
+} -returnCodes error -result {unknown netlist layout (known: extraction, schematic)}
+
+test flow-4.4 {the schematic has no committed grid to characterise on} -body {
+    kopje::flow::liberty [kopje::pad::find gpiov2] ss_ss_100C_1v60_1v65 strong_fast ci schematic
+} -returnCodes error -result {the schematic netlist has no committed grid; give a refining grid}
+
+test flow-4.5 {the generator line names the netlist only when it is not the extraction} -body {
+    list [kopje::flow::command_line gpiov2 c1 strong_fast "" extraction] \
+        [kopje::flow::command_line gpiov2 c1 strong_fast release schematic]
+} -result {{bin/kopje liberty gpiov2 c1 strong_fast} {bin/kopje liberty gpiov2 c1 strong_fast release schematic}}
 
 # committed grids
 set flow_cases [file join [file dirname [file normalize [info script]]] cases flow]

@@ -336,6 +336,17 @@ proc kopje::arcs::pin_capacitance_deck {pad corner netlist ports model pins rest
         set down [list [expr {$start + $ramp}] [expr {$start + 2 * $ramp}]]
         set wave [list 0 0 $start 0 [expr {$start + $ramp}] $swing \
             [expr {$start + 2 * $ramp}] 0 1 0]
+
+        # A pin that rests high is ramped down and back up, so that every
+        # run starts from the rest state. At tt_tt_025C_1v80_3v30 the
+        # operating point with OE_N low beside a pad held at 0 V defeats
+        # gmin and source stepping, and ngspice's transient operating point
+        # then makes no progress.
+        if {$level} {
+            lassign [list $up $down] down up
+            set wave [list 0 $swing $start $swing [expr {$start + $ramp}] 0 \
+                [expr {$start + 2 * $ramp}] $swing 1 $swing]
+        }
         set table cap_[incr index]
         lappend tables "* table $table tran stop=[format %.6g $stop]"
         lappend runs "alter @v$node\[pwl\] = \[ [pwl $wave] \]"

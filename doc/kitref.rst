@@ -1,0 +1,301 @@
+Comparison with the kit's shipped pad tables
+=============================================
+
+Every arc we characterise is compared with the kit's shipped Liberty table
+of the same cell, arc, ``when`` condition and corner. The specification
+bounds the median error per arc class at 10% for an extracted netlist, and
+that bound is a gate: an arc with a class past it is left out of the
+written library, whole, and stands in ``signoff/pending`` by name with its
+medians until it passes. ``kopje::kitref`` does the comparison, and
+``bin/kopje check kitref PAD ?CORNER?`` prints it.
+
+How a point is compared
+-----------------------
+
+Both indexes count the pin capacitance, each its own. A kit point at input
+transition s and index L is a run with L less the kit's PAD capacitance
+outside the pad, and our table gives the same run at that outside load plus
+our written PAD capacitance. So at ``ss_ss_100C_1v60_1v65`` the kit's
+15.664 pF (1.2017 pF pad) is compared with our 16.529 pF (2.0669 pF pad),
+both 14.462 pF outside.
+
+The points compared are the kit's own grid points that fall inside our
+grid, each looked up in our table by bilinear interpolation. Neither table
+is extrapolated. A kit point outside our range is listed as not compared
+with the reason, and so is a zero kit figure (the transitions of disable
+arcs). The error is (ours - kit) / kit. Per class we report the signed
+median, the median of the magnitudes, the worst signed error, the count and
+a histogram in bins of 2.5%. The gate holds the median of the magnitudes,
+which is never smaller than the magnitude of the signed median, so errors of
+both signs cannot cancel.
+
+The kit's load index
+--------------------
+
+The kit's first load point is its PAD capacitance plus 0.01 pF, in every
+file. One simulation establishes that its index counts that capacitance. At
+``ss_ss_100C_1v60_1v65`` we run our netlist once with the kit's first index,
+1.2117 pF, outside the pad, at the kit's input transition of 0.51 ns, both
+edges. If the kit's index counted its pad, its figure for that run lies at
+1.2117 pF plus 1.2017 pF in its table; if the index were the load outside,
+its figure is its first point. The reading whose worst error over the four
+figures is at most half the other's is taken, and anything closer is an
+error. Every other kit file must start its index the same distance above
+its pin capacitance, within 1e-4 pF, or the comparison stops.
+
+.. list-table:: The index reading (ns), ``kopje views gpiov2``, 2026-12-21
+   :header-rows: 1
+
+   * - Figure
+     - Ours
+     - Kit, index counts the pad
+     - Error
+     - Kit, index is the load outside
+     - Error
+   * - cell_rise
+     - 11.917
+     - 12.124
+     - -1.7%
+     - 11.016
+     - +8.2%
+   * - rise_transition
+     - 4.581
+     - 4.804
+     - -4.6%
+     - 3.214
+     - +42.6%
+   * - cell_fall
+     - 14.220
+     - 14.632
+     - -2.8%
+     - 13.367
+     - +6.4%
+   * - fall_transition
+     - 4.232
+     - 4.204
+     - +0.7%
+     - 3.592
+     - +17.8%
+
+The worst error is 4.6% read as counting the pad and 42.6% read as the load
+outside, so the kit's index counts its pin capacitance. We read it at this
+corner because the pad's slews move most with load at low VDDIO. At
+``ss_ss_100C_1v60_3v00`` the same run would separate the readings far less
+(7.6% against 15.6%), since the edges are three times faster there.
+
+Gate and written library
+------------------------
+
+``kopje liberty`` writes the characterised view whole under
+``build/views/PAD/characterised/``, compares it with the kit, and writes
+the library under ``build/views/PAD/liberty/`` less the timing groups of
+arcs that miss. The lookup check reads the characterised view, so our
+tables stay checked against ngspice while an arc is left out.
+``bin/kopje check kitref`` repeats the comparison and fails when the
+written library disagrees with the verdicts: an arc that misses and is
+written, an arc that passes and is left out or written with other tables,
+an arc left out without its row in ``signoff/pending``, or a row that
+stands for an arc that now passes. It runs in CI at
+``ss_ss_100C_1v60_1v65`` and prints its report. As the ``kitref`` bench of
+both signoff configurations it prints the count of written arcs that miss,
+and the ``kit_median`` row holds it to zero at every shipped corner.
+
+Results
+-------
+
+The figures below come from ``bin/kopje liberty gpiov2 CORNER strong_fast``
+on the committed grid at ``ss_ss_100C_1v60_1v65`` (as ``kopje views`` runs
+it in CI) and on the release grid at the other corners, on the reduced
+extraction of the commit that adds this page, run on 2026-12-21. The
+schematic row comes from ``bin/kopje liberty gpiov2 ss_ss_100C_1v60_1v65
+strong_fast refine schematic`` in the same run. The reports are
+``build/reports/gpiov2/kitref_CORNER.txt``. Each cell gives the median of the
+magnitudes, with the worst signed error in parentheses.
+
+.. list-table:: OUT to PAD, strong push-pull fast mode
+   :header-rows: 1
+
+   * - Corner, netlist
+     - Points a class
+     - cell_rise
+     - rise_transition
+     - cell_fall
+     - fall_transition
+     - Verdict
+   * - ss_ss_100C_1v60_1v65, extraction
+     - 24
+     - 1.9% (-7.5%)
+     - 12.3% (-19.0%)
+     - 2.2% (-3.6%)
+     - 6.9% (-14.1%)
+     - left out
+   * - ss_ss_100C_1v60_1v65, schematic (not gated)
+     - 24
+     - 41.9% (-44.8%)
+     - 58.3% (-72.4%)
+     - 47.8% (-52.5%)
+     - 49.9% (-73.2%)
+     -
+   * - tt_tt_025C_1v80_3v30, extraction
+     - 30
+     - 2.1% (+4.0%)
+     - 2.6% (+8.9%)
+     - 7.0% (+8.3%)
+     - 14.5% (+15.0%)
+     - left out
+   * - ss_ss_100C_1v60_3v00, extraction
+     - 30
+     - 7.1% (-7.6%)
+     - 8.8% (-11.0%)
+     - 2.9% (-4.3%)
+     - 4.0% (-5.1%)
+     - written
+   * - ff_ff_n40C_1v95_5v50, extraction
+     - 30
+     - 6.1% (+13.1%)
+     - 23.3% (+41.3%)
+     - 12.5% (+14.5%)
+     - 18.8% (+31.6%)
+     - left out
+
+Every signed median has the sign of its worst error except the fall
+transition at ``ss_ss_100C_1v60_3v00`` (+1.9%). So of the four shipped
+corners only ``ss_ss_100C_1v60_3v00`` writes the arc today. Our grid starts at 0.1 ns
+input transition and at the pad plus 0.01 pF or so, so the kit's 0.01 ns row
+and its 0.01 pF column are not compared anywhere, nor its 89.19 pF and 550 pF
+columns at ``ss_ss_100C_1v60_1v65`` (our CI grid ends at 20 pF) and its
+550 pF column at the others (the release grid ends at 100 pF).
+
+.. list-table:: Histogram at ss_ss_100C_1v60_1v65, extraction (points per bin)
+   :header-rows: 1
+
+   * - Error
+     - cell_rise
+     - rise_transition
+     - cell_fall
+     - fall_transition
+   * - -20% to -17.5%
+     - 0
+     - 6
+     - 0
+     - 0
+   * - -17.5% to -15%
+     - 0
+     - 6
+     - 0
+     - 0
+   * - -15% to -12.5%
+     - 0
+     - 0
+     - 0
+     - 6
+   * - -12.5% to -10%
+     - 0
+     - 0
+     - 0
+     - 6
+   * - -10% to -7.5%
+     - 3
+     - 12
+     - 0
+     - 0
+   * - -7.5% to -5%
+     - 3
+     - 0
+     - 0
+     - 0
+   * - -5% to -2.5%
+     - 0
+     - 0
+     - 10
+     - 6
+   * - -2.5% to 0%
+     - 18
+     - 0
+     - 14
+     - 0
+   * - 0% to +2.5%
+     - 0
+     - 0
+     - 0
+     - 6
+
+Where the rise transition at low VDDIO is short
+-----------------------------------------------
+
+At ``ss_ss_100C_1v60_1v65`` our rise transitions run 9% to 19% short of
+the kit's, more at heavy loads, while the delays agree within 1% to 8%. We
+looked for the cause before changing anything, with probe runs of the
+project's OUT-to-PAD deck (``kopje::arcs::arc_deck``, OUT transition
+0.51 ns, loads outside the pad) on the reduced extraction and on variants
+of it, on 2026-12-21. The probe scripts are not part of the product.
+
+.. list-table:: Probe runs at ss_ss_100C_1v60_1v65, rise and fall transition (ns)
+   :header-rows: 1
+
+   * - Netlist
+     - 0.38 pF outside
+     - 14.46 pF outside
+     - 89.19 pF outside
+     - 550 pF outside
+   * - kit table
+     - 3.823 / 3.897
+     - 9.015 / 7.871
+     - 27.835 / 25.600
+     - 171.26 / 56.90
+   * - reduced extraction
+     - 3.463 / 3.539
+     - 7.209 / 7.510
+     - 23.536 / 24.088
+     - 142.59 / 53.15
+   * - Magic R-C extraction, whole pad
+     - 5.067 / 4.703
+     - 7.578 / 8.678
+     -
+     -
+   * - the same, every resistor shorted
+     - 4.469 / 4.392
+     - 7.559 / 8.387
+     -
+     -
+   * - reduced, pullup fingers m x 0.81
+     - 3.958 / 3.489
+     - 7.299 / 7.509
+     - 28.412 / 24.092
+     - 174.92 / 53.17
+
+Resistance is not the cause at heavy loads. Magic's resistance extraction
+(``extresist`` after ``extract all``, 53,861 resistors) against the same
+netlist with every resistor shorted adds 0.3% to the rise transition at
+14.46 pF and 13% at 0.38 pF, so the wiring and gate resistance that the
+capacitance-only extraction leaves out slows light-load edges (rise and
+fall) and leaves the heavy-load rise alone. At DC the VDDIO and PAD metal
+takes 1% to 3% off the pullup current. The R-C netlist itself is not
+usable as it stands: Magic 8.3.629 crashes on the kit's metal link
+resistors (they were read as plain metal in a copy of the tech file), its
+sub-node capacitance comes to 15.4 pF against 6.4 pF in the C-only
+extraction, and one transient costs about seven times the reduced one.
+
+The heavy-load rise is limited by the pullup's current. Between 89 and
+550 pF outside the kit's slope is 0.311 ns/pF against our 0.258, so its
+pullup gives about 19% less current, and scaling the pullup fingers by 0.81
+matches the kit within 2.1% at both loads. Up to about 15 pF the rise is
+set by the pre-driver instead: PU_H_N[3:2] start to fall about 14 ns after
+OUT at every load and are still falling while PAD crosses 20% to 80%, so
+the same scaling moves the rise transition by only 1% to 3% there. The
+kit's pre-driver must be slower than ours in that range.
+
+How the kit measured does not explain it. Its thresholds (50%, 20% and
+80%) and slew derate (1.0) are ours, its transitions do not move with input
+transition or with VCCD (9.015 ns at 14.46 pF with VCCD at 1.40 V and
+1.60 V), and no other mode's table of the kit matches ours better. A
+resistive load fixture is ruled out, because the fall transitions agree at
+heavy loads. The LOD stress that our extraction lacks makes the pullup
+stronger, not weaker (``doc/pullup.rst``). The kit's tables were most
+likely made from another netlist or model set, which we cannot check, so
+the netlist is not changed and the arc stays out of the written library at
+this corner. At the higher VDDIO of the release corners the errors change
+sign: at ``tt_tt_025C_1v80_3v30`` our fall transitions are 14.5% slower
+than the kit's in median, and at ``ff_ff_n40C_1v95_5v50`` our transitions
+are slower by 19% to 23% and the fall delays by 12.5%. We have not looked
+into those two corners yet.
