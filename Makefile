@@ -22,7 +22,8 @@ check: setup
 
 # the release run: the CI sample's load axis refined again (its grid is
 # committed under views/), the Liberty view at the kit comparison's other
-# shipped corners on the release grid, the schematic's view at the CI
+# shipped corners on the release grid with the lookup and three-state
+# checks that stand in for signoff there, the schematic's view at the CI
 # sample's corner as a second opinion, the reduction comparison, and
 # signoff's release configuration, which passes only with signoff/pending
 # empty
@@ -32,6 +33,8 @@ release: views
 	$(TCLSH) bin/kopje liberty $(PAD) ss_ss_100C_1v60_1v65 strong_fast refine
 	for corner in $(RELEASE_CORNERS); do \
 		$(TCLSH) bin/kopje liberty $(PAD) $$corner strong_fast release || exit 1; \
+		$(TCLSH) bin/kopje check lookup $(PAD) $$corner || exit 1; \
+		$(TCLSH) bin/kopje check threestate $(PAD) $$corner || exit 1; \
 	done
 	$(TCLSH) bin/kopje liberty $(PAD) ss_ss_100C_1v60_1v65 strong_fast refine schematic
 	$(TCLSH) bin/kopje reduction $(PAD)

@@ -144,4 +144,52 @@ test kitrefflow-4.1 {the arc that misses leaves its whole timing group, the othe
     rename kitrefflow::saved_report kopje::flow::kit_report
 } -output {*left OUT-PAD out of the written view*} -match glob -result {{OUT none} {PAD OE_N}}
 
+# signoff's corner against ours
+
+namespace eval kitrefflow {
+    variable corner {name ff_ff_n40C_1v95_5v50 process ff temp -40 vccd 1.95 vddio 5.5}
+    variable header {* ff_ff_n40C_1v95_5v50
+.include /pdk/combined/corners/ff.spice
+.option seed=1
+.temp -40
+.param vdd=1.95
+.param vddio=5.5
+}
+
+    # the corner check on a header text
+    proc header_check {text} {
+        variable corner
+        set path [file join [tcltest::temporaryDirectory] kitrefflow_header.spice]
+        set channel [open $path w]
+        puts -nonewline $channel $text
+        close $channel
+        set saved [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}]
+        set ::env(SIGNOFF_HEADER) $path
+        set code [catch {kopje::flow::signoff_corner $corner} message]
+        if {$saved eq ""} {
+            unset ::env(SIGNOFF_HEADER)
+        } else {
+            set ::env(SIGNOFF_HEADER) $saved
+        }
+        file delete $path
+        return [list $code $message]
+    }
+}
+
+test kitrefflow-5.1 {signoff's header at our corner passes} -body {
+    kitrefflow::header_check $kitrefflow::header
+} -result {0 {}}
+
+test kitrefflow-5.2 {a header 1 mV off our VDDIO fails} -body {
+    kitrefflow::header_check [string map {vddio=5.5 vddio=5.501} $kitrefflow::header]
+} -result {1 {signoff's header sets vddio 5.501, and ff_ff_n40C_1v95_5v50 has 5.5}}
+
+test kitrefflow-5.3 {a header at another device corner fails} -body {
+    kitrefflow::header_check [string map {corners/ff corners/ss} $kitrefflow::header]
+} -result {1 {signoff's header sets the ss device corner, and ff_ff_n40C_1v95_5v50 is ff}}
+
+test kitrefflow-5.4 {a header without a temperature fails} -body {
+    lindex [kitrefflow::header_check [string map {".temp -40" ""} $kitrefflow::header]] 1
+} -match glob -result {*gives no temp}
+
 cleanupTests

@@ -235,6 +235,7 @@ proc kopje::flow::kitref_check {pad corner_name model {bench 0}} {
     dict with setup {}
     if {$bench} {
         set netlist [signoff_netlist]
+        signoff_corner $corner
     }
     set library_name "[dict get $pad liberty]_$corner_name"
     set characterised [characterised_path $pad $library_name]
@@ -339,6 +340,41 @@ proc kopje::flow::written_verdicts {result written agree pending keys} {
         }
     }
     return [dict create lines $lines problems $problems misses $misses]
+}
+
+# The corner that signoff's header sets up must be ours: the same device
+# corner, temperature, VCCD and VDDIO.
+proc kopje::flow::signoff_corner {corner} {
+    global env
+    if {![info exists env(SIGNOFF_HEADER)] || ![file readable $env(SIGNOFF_HEADER)]} {
+        error "SIGNOFF_HEADER does not name a readable file; --bench runs only under signoff"
+    }
+    set channel [open $env(SIGNOFF_HEADER) r]
+    set text [read $channel]
+    close $channel
+    set found [dict create]
+    foreach {key pattern} {
+        process {corners/(\w+)\.spice}
+        temp    {(?n)^\s*\.temp\s+(\S+)}
+        vccd    {(?n)^\s*\.param\s+vdd\s*=\s*(\S+)}
+        vddio   {(?n)^\s*\.param\s+vddio\s*=\s*(\S+)}
+    } {
+        if {![regexp $pattern $text -> value]} {
+            error "$env(SIGNOFF_HEADER) gives no $key"
+        }
+        dict set found $key $value
+    }
+    foreach key {temp vccd vddio} {
+        if {![string is double -strict [dict get $found $key]]
+                || abs([dict get $found $key] - [dict get $corner $key]) > 1e-6} {
+            error "signoff's header sets $key [dict get $found $key], and [dict get $corner name] has\
+                [dict get $corner $key]"
+        }
+    }
+    if {[dict get $found process] ne [dict get $corner process]} {
+        error "signoff's header sets the [dict get $found process] device corner, and\
+            [dict get $corner name] is [dict get $corner process]"
+    }
 }
 
 # the keys of signoff/pending
