@@ -299,3 +299,61 @@ sign: at ``tt_tt_025C_1v80_3v30`` our fall transitions are 14.5% slower
 than the kit's in median, and at ``ff_ff_n40C_1v95_5v50`` our transitions
 are slower by 19% to 23% and the fall delays by 12.5%. We have not looked
 into those two corners yet.
+
+The release run
+---------------
+
+``signoff/release.toml`` holds the OUT-to-PAD view at the four shipped
+corners, the kit comparison at each (the ``kitref`` bench and its
+``kit_median`` row), the 1v8 family's IBIS file with its clamp-DC playback,
+the reduction comparison and the four planted faults. We built its
+Liberty views with ``bin/kopje liberty`` at each corner (the CI corner on
+its committed grid, which an earlier ``refine`` run made, the other three on
+the release grid, and the schematic), kept the IBIS file of the earlier
+build, and ran ``signoff run signoff/release.toml`` once on commit
+``38b7c94``, on 2026-12-21, on six cores. ``make release`` as a whole was
+not run. It took 17 min 17 s and ended ``SIGNOFF OPEN``: every item that
+failed stands in ``signoff/pending``. We ran it without ``--release``,
+which passes only with that list empty.
+
+.. list-table:: The release run of signoff
+   :header-rows: 1
+
+   * - Check
+     - Verdict
+     - What it judged
+   * - liberty
+     - pass, 28 items
+     - the four libraries read by OpenSTA and Yosys, their conditions and pins
+   * - rebuilt
+     - pass, 6 items
+     - the committed Liberty sample, the four committed grids and the IBIS file
+   * - spec
+     - pass, 8 rows
+     - ``kit_median`` 0 at each shipped corner, ``clamp_dc`` 0.468, the
+       reduction rows (0.669% against the full extraction, 0.939 of the
+       schematic's run time)
+   * - faults
+     - pass, 4 items
+     - the three IBIS faults caught by ``clamp_dc``, and
+       ``kit_gate_delays_only`` caught by ``kit_median`` (1 written arc
+       that misses, at ``ss_ss_100C_1v60_1v65``)
+   * - logic
+     - open, 4 items
+     - the disabled pad read as driven at every corner, a ``tool:`` row
+   * - arcs
+     - open, 4 of 16 items
+     - the OUT-to-PAD items at ``ss_ss_100C_1v60_3v00``, the only corner
+       where the arc is written, 6.7% to 10.0% apart because signoff puts
+       the whole load index outside the pad, ``tool:`` rows
+   * - reference
+     - not applicable
+     - signoff compares standard cells only, so the kit comparison is ours
+
+Our own checks stand in for the two open checks at the release corners.
+``bin/kopje check lookup gpiov2 CORNER``, run on the same day, agreed with
+ngspice within 1.33% (``tt_tt_025C_1v80_3v30``), 1.38%
+(``ss_ss_100C_1v60_3v00``) and 1.92% (``ff_ff_n40C_1v95_5v50``) against its
+5% bound, and ``bin/kopje check threestate gpiov2 CORNER`` passed every
+step at the three corners, its charging time giving the disabled pad
+1.75% to 2.57% above the written capacitance.

@@ -100,8 +100,9 @@ Checks that stand in for signoff
 
 Two of signoff's checks cannot judge this pad. Where signoff would judge a
 written item wrongly, the item has a row starting with ``tool:`` in
-``signoff/pending``, and one of our own checks stands in for it, runs in CI,
-and fails CI when it misses.
+``signoff/pending``, and one of our own checks stands in for it. At
+``ss_ss_100C_1v60_1v65`` the checks run in CI and fail CI when they miss,
+and ``make release`` runs them at each of the release run's other corners.
 
 - signoff's arcs rerun places the whole load index outside the pad, so it
   compares our table at total load X with a simulation at X plus the pad's

@@ -125,6 +125,10 @@ test flow-4.4 {the schematic has no committed grid to characterise on} -body {
     kopje::flow::liberty [kopje::pad::find gpiov2] ss_ss_100C_1v60_1v65 strong_fast ci schematic
 } -returnCodes error -result {the schematic netlist has no committed grid; give a refining grid}
 
+test flow-4.6 {an unknown grid fails clearly whatever the netlist} -body {
+    kopje::flow::liberty [kopje::pad::find gpiov2] ss_ss_100C_1v60_1v65 strong_fast wide schematic
+} -returnCodes error -result {unknown grid wide (known: ci refine release)}
+
 test flow-4.5 {the generator line names the netlist only when it is not the extraction} -body {
     list [kopje::flow::command_line gpiov2 c1 strong_fast "" extraction] \
         [kopje::flow::command_line gpiov2 c1 strong_fast release schematic]

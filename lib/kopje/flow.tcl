@@ -206,15 +206,14 @@ proc kopje::flow::liberty {pad corner_name model grid_name {variant extraction}}
     variable refine_count
     variable netlist_variants
 
+    if {![dict exists $grids $grid_name]} {
+        error "unknown grid $grid_name (known: [dict keys $grids])"
+    }
     if {$variant ni $netlist_variants} {
         error "unknown netlist $variant (known: [join $netlist_variants {, }])"
     }
     if {$variant ne "extraction" && ![dict exists [dict get $grids $grid_name] refine]} {
         error "the $variant netlist has no committed grid; give a refining grid"
-    }
-
-    if {![dict exists $grids $grid_name]} {
-        error "unknown grid $grid_name (known: [dict keys $grids])"
     }
     if {![dict exists [dict get $pad models] $model]} {
         error "pad [dict get $pad name] has no model $model"
