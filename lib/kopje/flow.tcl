@@ -524,15 +524,21 @@ proc kopje::flow::grid_path {folder pad corner_name model} {
     return [file join $folder [dict get $pad name] grid_${model}_$corner_name.tcl]
 }
 
-# A grid file holds index_1, index_2 and the pad capacitance it was
-# refined for, as Tcl words after comment lines.
-proc kopje::flow::read_grid {path} {
+# the text of a file the flow needs, or an error that names what it is
+proc kopje::flow::read_text {path what} {
     if {![file readable $path]} {
-        error "grid file not found: $path"
+        error "$what not found: $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# A grid file holds index_1, index_2 and the pad capacitance it was
+# refined for, as Tcl words after comment lines.
+proc kopje::flow::read_grid {path} {
+    set text [read_text $path "grid file"]
     set words {}
     set number 0
     foreach line [split $text \n] {
@@ -1298,20 +1304,26 @@ proc kopje::flow::extraction_check {pad corner_name model} {
     return [join $lines \n]
 }
 
-# The netlist that signoff hands a bench command: a file that includes
-# the configured netlist once.
-proc kopje::flow::signoff_netlist {} {
+# the file that signoff names in an environment variable, and its text
+proc kopje::flow::signoff_file {variable} {
     global env
-    if {![info exists env(SIGNOFF_NETLIST)] || $env(SIGNOFF_NETLIST) eq ""} {
-        error "SIGNOFF_NETLIST is not set; --bench runs only under signoff"
+    if {![info exists env($variable)] || $env($variable) eq ""} {
+        error "$variable is not set; --bench runs only under signoff"
     }
-    set path $env(SIGNOFF_NETLIST)
+    set path $env($variable)
     if {![file readable $path]} {
-        error "SIGNOFF_NETLIST names $path, which cannot be read"
+        error "$variable names $path, which cannot be read"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return [list $path $text]
+}
+
+# The netlist that signoff hands a bench command: a file that includes
+# the configured netlist once.
+proc kopje::flow::signoff_netlist {} {
+    lassign [signoff_file SIGNOFF_NETLIST] path text
     set included {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> file]} {

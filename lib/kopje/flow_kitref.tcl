@@ -345,13 +345,7 @@ proc kopje::flow::written_verdicts {result written agree pending keys} {
 # The corner that signoff's header sets up must be ours: the same device
 # corner, temperature, VCCD and VDDIO.
 proc kopje::flow::signoff_corner {corner} {
-    global env
-    if {![info exists env(SIGNOFF_HEADER)] || ![file readable $env(SIGNOFF_HEADER)]} {
-        error "SIGNOFF_HEADER does not name a readable file; --bench runs only under signoff"
-    }
-    set channel [open $env(SIGNOFF_HEADER) r]
-    set text [read $channel]
-    close $channel
+    lassign [signoff_file SIGNOFF_HEADER] path text
     set found [dict create]
     foreach {key pattern} {
         process {corners/(\w+)\.spice}
@@ -360,7 +354,7 @@ proc kopje::flow::signoff_corner {corner} {
         vddio   {(?n)^\s*\.param\s+vddio\s*=\s*(\S+)}
     } {
         if {![regexp $pattern $text -> value]} {
-            error "$env(SIGNOFF_HEADER) gives no $key"
+            error "$path gives no $key"
         }
         dict set found $key $value
     }
@@ -379,13 +373,7 @@ proc kopje::flow::signoff_corner {corner} {
 
 # the keys of signoff/pending
 proc kopje::flow::pending_keys {} {
-    set path [file join [project_root] signoff pending]
-    if {![file readable $path]} {
-        error "signoff/pending not found: $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text [file join [project_root] signoff pending] signoff/pending]
     set keys {}
     foreach line [split $text \n] {
         if {[regexp {^\s*(#|$)} $line]} continue
