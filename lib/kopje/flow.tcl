@@ -155,9 +155,7 @@ proc kopje::flow::netlist_report {pad path ports} {
 # capacitance of the extracted capacitors on the pad pin's net
 proc kopje::flow::extracted_capacitance {pad netlist} {
     set path [file rootname $netlist].nets.tcl
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "net capacitance file"]
     regsub -all -line {^#.*$} $text {} text
     set pad_pin [dict get $pad pad]
     if {[catch {dict get $text $pad_pin} farads] || ![string is double -strict $farads]} {
