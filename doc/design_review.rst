@@ -60,8 +60,9 @@ part not built yet names that part, and that part stands in
      - The bound is in amperes (twice the departure limit or 1% of the local
        current), and the clamp-DC playback runs with the driver low, high
        and off.
-     - The ``clampdc`` bench and ``clamp_dc`` spec row in
-       ``signoff/ci.toml`` at every corner of the 1v8 family, and the three
+     - The ``clampdc`` bench in ``signoff/ci.toml`` and the ``clamp_dc``
+       spec row of the locked ``signoff/ci.limits.toml`` that it includes,
+       at every corner of the 1v8 family, and the three
        planted faults (double-counted clamp, [Pullup] not referenced to
        VDDIO, milliamperes written as amperes) in its faults check.
    * - 5

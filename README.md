@@ -26,7 +26,7 @@ Both install the Debian packages they need where these are missing (Tcl 8.6, ngs
 | Python 3 with venv | tests only: `.ci/run` installs an independent IBIS parser (ecdtools) in `build/venv` and compares its reading of the written file with ours |
 | `signoff` | the project's sign-off of the written views |
 
-`signoff run signoff/ci.toml` judges what CI has just built. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and no release is cut while that list holds a row.
+`signoff run signoff/ci.toml` judges what CI has just built. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, and no release is cut while that list holds a row. The kind, kit, bounds and spec rows of the CI configuration are in `signoff/ci.limits.toml`, which `signoff/ci.toml` includes. It is an exact copy of the specification's locked part (`rsync -rl --exclude pending ../shared/lock/ .`), is never edited here, and every `signoff run` compares it with the lock.
 
 ## Command line
 
