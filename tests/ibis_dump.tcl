@@ -28,16 +28,51 @@ proc figures {values} {
     return [json::write array {*}[lmap value $values {figure $value}]]
 }
 
-# A model's figure or figures, or null where the file has none
+# A figure or figures of a model or waveform, or null where the file has none
 proc optional {model key} {
     if {![dict exists $model $key]} {
         return null
     }
     set value [dict get $model $key]
-    if {$key in {temperature_range voltage_range}} {
+    if {$key in {c_comp temperature_range voltage_range}} {
         return [figures $value]
     }
     return [figure $value]
+}
+
+# [Ramp] with each dV/dt entry as [dV, dt], or null where the model has none
+proc ramp {model} {
+    if {![dict exists $model ramp]} {
+        return null
+    }
+    set ramp [dict get $model ramp]
+    set fields {}
+    foreach key {dv_dt_r dv_dt_f} {
+        set entries {}
+        foreach entry [dict get $ramp $key] {
+            if {$entry eq "NA"} {
+                lappend entries null
+            } else {
+                lappend entries [figures $entry]
+            }
+        }
+        lappend fields $key [json::write array {*}$entries]
+    }
+    return [json::write object {*}$fields r_load [figure [dict get $ramp r_load]]]
+}
+
+# every waveform in file order, with null for a fixture subparameter it has not
+proc waveforms {model} {
+    set waveforms {}
+    foreach waveform [dict get $model waveforms] {
+        set fields [list edge [json::write string [dict get $waveform edge]]]
+        foreach key {r_fixture v_fixture v_fixture_min v_fixture_max c_fixture l_fixture r_dut l_dut c_dut} {
+            lappend fields $key [optional $waveform $key]
+        }
+        lappend fields rows [json::write array {*}[lmap row [dict get $waveform rows] {figures $row}]]
+        lappend waveforms [json::write object {*}$fields]
+    }
+    return [json::write array {*}$waveforms]
 }
 
 if {[llength $argv] != 2} {
@@ -62,9 +97,12 @@ foreach model [dict get $data models] {
         name [json::write string [dict get $model name]] \
         vinl [optional $model vinl] \
         vinh [optional $model vinh] \
+        c_comp [optional $model c_comp] \
         temperature_range [optional $model temperature_range] \
         voltage_range [optional $model voltage_range] \
-        tables [json::write object {*}$tables]]
+        tables [json::write object {*}$tables] \
+        ramp [ramp $model] \
+        waveforms [waveforms $model]]
 }
 
 set text [json::write object \

@@ -101,8 +101,16 @@ test pool-2.5 {a point count of zero fails} -body {
 } -returnCodes error -result {deck line 2: points must be a whole number of at least 1, not "0"}
 
 test pool-2.6 {an unknown table kind fails} -body {
-    kopje::pool::tables "* title\n* table gain ac start=1 stop=1meg points=10\n"
-} -returnCodes error -result {deck line 2: table gain has kind "ac", not dc or tran}
+    kopje::pool::tables "* title\n* table gain noise start=1 stop=1meg points=10\n"
+} -returnCodes error -result {deck line 2: table gain has kind "noise", not dc, ac or tran}
+
+test pool-2.7 {an AC table takes a start, stop and point count} -body {
+    kopje::pool::tables "* title\n* table cap_1 ac start=1meg stop=1meg points=1\n"
+} -result {cap_1 {kind ac line 2 start 1000000.0 stop 1000000.0 points 1}}
+
+test pool-2.8 {an AC table without its point count fails} -body {
+    kopje::pool::tables "* title\n* table cap_1 ac start=1meg stop=1meg\n"
+} -returnCodes error -result {deck line 2: table cap_1 lacks points=}
 
 # decks stopped before they run
 proc rejected {text} {
@@ -384,6 +392,26 @@ test pool-7.9 {a transient ending just before the tolerance fails} -body {
 test pool-7.10 {a DC declaration on a transient table fails} -body {
     kopje::pool::check_table iv {columns {time v(out)} rows {{0 0}}} {kind dc start 0.0 stop 0.0 points 1}
 } -returnCodes error -result {iv.txt has the scale column time, which does not belong to a dc analysis}
+
+test pool-7.11 {an AC table at its one frequency passes} -body {
+    kopje::pool::check_table cap_1 {columns {frequency capr} rows {{1e6 2.06e-12}}} \
+        {kind ac start 1e6 stop 1e6 points 1}
+} -result {}
+
+test pool-7.12 {an AC table at another frequency fails} -body {
+    kopje::pool::check_table cap_1 {columns {frequency capr} rows {{1e7 2.06e-12}}} \
+        {kind ac start 1e6 stop 1e6 points 1}
+} -returnCodes error -result {truncated sweep: cap_1.txt starts at 1e7, the deck declares start=1e6}
+
+test pool-7.13 {an AC declaration on a transient table fails} -body {
+    kopje::pool::check_table cap_1 {columns {time capr} rows {{0 2.06e-12}}} \
+        {kind ac start 1e6 stop 1e6 points 1}
+} -returnCodes error -result {cap_1.txt has the scale column time, which does not belong to a ac analysis}
+
+test pool-7.14 {an AC table with a second row fails} -body {
+    kopje::pool::check_table cap_1 {columns {frequency capr} rows {{1e6 2.06e-12} {1e6 2.06e-12}}} \
+        {kind ac start 1e6 stop 1e6 points 1}
+} -returnCodes error -result {truncated sweep: cap_1.txt has 2 rows, the deck declares 1 points}
 
 # method record from log lines
 set analysis "Doing analysis at TEMP = 25.000000 and TNOM = 27.000000"

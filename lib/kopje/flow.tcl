@@ -809,12 +809,13 @@ proc kopje::flow::report {pad corner model farads points runs grid pad_figures {
 }
 
 # The main job on a pad: its prepared netlist, corner table, the CI
-# sample's Liberty view and the IBIS file. The I-V decks are queued before
-# the Liberty runs, so the two workers share both.
+# sample's Liberty view and the IBIS file. The I-V, waveform and C_comp
+# decks are queued before the Liberty runs, so the two workers share them.
 proc kopje::flow::views {pad} {
     corners $pad
     netlist $pad
     iv_submit $pad strong_fast 1v8
+    vt_submit $pad strong_fast 1v8
     liberty $pad ss_ss_100C_1v60_1v65 strong_fast ci
     ibis $pad
 }
@@ -1342,3 +1343,4 @@ proc kopje::flow::signoff_netlist {} {
 
 source [file join [file dirname [info script]] flow_iv.tcl]
 source [file join [file dirname [info script]] flow_kitref.tcl]
+source [file join [file dirname [info script]] flow_vt.tcl]

@@ -10,6 +10,7 @@ namespace eval kopje::ibis {
     # IBIS 3.2 limits
     variable line_limit 80
     variable row_limit 100
+    variable waveform_limit 100
     variable stem_limit 20
     variable pin_limit 5
     variable name_limit 20
@@ -24,6 +25,28 @@ namespace eval kopje::ibis {
         POWER_clamp {POWER Clamp}
     }
     variable columns {typ 0 min 1 max 2}
+
+    # the first column of a table, as named in messages
+    variable volts_axis {quantity voltage column volts unit V}
+    variable time_axis {quantity time column time unit s}
+
+    # [Ramp] without R_load is into the standard 50 ohm load
+    variable ramp_load 50
+
+    # waveform edges with their keywords, and the fixture subparameters in
+    # IBIS order, R_fixture and V_fixture first because they are required
+    variable edges {rising {Rising Waveform} falling {Falling Waveform}}
+    variable fixtures {
+        r_fixture     R_fixture
+        v_fixture     V_fixture
+        v_fixture_min V_fixture_min
+        v_fixture_max V_fixture_max
+        c_fixture     C_fixture
+        l_fixture     L_fixture
+        r_dut         R_dut
+        l_dut         L_dut
+        c_dut         C_dut
+    }
     variable scales {T 12 G 9 M 6 k 3 m -3 u -6 n -9 p -12 f -15}
 
     # Each model type with the roles that decide what it must hold:
@@ -53,7 +76,7 @@ namespace eval kopje::ibis {
         {power clamp reference} {gnd clamp reference} ttgnd ttpower
         rgnd rpower rac cac on off {r series} {l series} {rl series}
         {c series} {lc series} {rc series} {series current} {series mosfet}
-        ramp {rising waveform} {falling waveform} {define package model}
+        {define package model}
         {end package model} {begin board description} {end board description}
     }
     variable unsupported_subparameters {vmeas cref rref vref}
@@ -111,9 +134,8 @@ proc kopje::ibis::typ_min_max {what words} {
         [entry "the min value of $what" $min 1] [entry "the max value of $what" $max 1]]
 }
 
-# A value of the writer, plain decimal in, seven figures out. Seven
-# figures keep every reread value within 5e-7 of the given one, relative.
-proc kopje::ibis::figure {what value} {
+# A value of the writer, plain decimal in
+proc kopje::ibis::value {what value} {
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "$what \"$value\" is not a number"
     }
@@ -121,7 +143,13 @@ proc kopje::ibis::figure {what value} {
     if {abs($value) > 1.7976931348623157e308} {
         error "$what \"$value\" is out of range"
     }
-    set text [format %.7g $value]
+    return $value
+}
+
+# Seven figures out, unless told otherwise. Seven figures keep every reread
+# value within 5e-7 of the given one, relative.
+proc kopje::ibis::figure {what value {digits 7}} {
+    set text [format %.${digits}g [value $what $value]]
     if {$text eq "-0"} {
         return 0
     }
@@ -173,8 +201,7 @@ proc kopje::ibis::check_name {what name limit} {
 }
 
 # What a model lacks of the keywords and subparameters that IBIS 3.2
-# requires for its type, in file order. [Ramp] is always lacking for a
-# driver, because neither the writer nor the reader takes it yet.
+# requires for its type, in file order
 proc kopje::ibis::lacking {model} {
     variable model_types
     set missing {}
@@ -208,7 +235,7 @@ proc kopje::ibis::lacking {model} {
     if {$pulls_up && ![dict exists $tables Pullup]} {
         lappend missing {[Pullup]}
     }
-    if {$drives} {
+    if {$drives && ![dict exists $model ramp]} {
         lappend missing {[Ramp]}
     }
     return $missing
@@ -221,7 +248,13 @@ proc kopje::ibis::check_keys {what dict required optional} {
         error "$what is not a dict"
     }
     if {[dict size $dict] != [llength $dict] / 2} {
-        error "$what gives a key twice"
+        set seen {}
+        foreach {key -} $dict {
+            if {$key in $seen} {
+                error "$what gives $key twice"
+            }
+            lappend seen $key
+        }
     }
     set known [concat $required $optional]
     foreach key [dict keys $dict] {
@@ -284,6 +317,16 @@ proc kopje::ibis::field {name args} {
 
 proc kopje::ibis::columns {name values} {
     return [format %-20s%14s%14s%14s $name {*}$values]
+}
+
+# Ramp entries are wider than table figures, so they get columns of 20
+# with a space kept between them
+proc kopje::ibis::ramp_row {name entries} {
+    set line [format %-19s $name]
+    foreach entry $entries {
+        append line " " [format %-19s $entry]
+    }
+    return [string trimright $line]
 }
 
 proc kopje::ibis::write {path data} {
@@ -416,7 +459,7 @@ proc kopje::ibis::render_model {model incomplete} {
     set name [dict get $model name]
     set what "model \"$name\""
     check_keys $what $model {name model_type temperature_range voltage_range tables} \
-        {polarity enable vinl vinh c_comp comments}
+        {polarity enable vinl vinh c_comp comments ramp waveforms}
     check_name "model name" $name $name_limit
 
     set lines [list "" [field {[Model]} $name]]
@@ -468,6 +511,14 @@ proc kopje::ibis::render_model {model incomplete} {
         }
     }
 
+    # ramp and waveforms
+    if {[dict exists $model ramp]} {
+        lappend lines "" {*}[render_ramp "\[Ramp\] of $what" [dict get $model ramp]]
+    }
+    foreach {keyword number waveform} [waveform_order $what [optional $model waveforms]] {
+        lappend lines "" {*}[render_waveform "\[$keyword\] $number of $what" $keyword $waveform]
+    }
+
     set missing [lacking $model]
     if {[llength $missing] && ![llength $incomplete]} {
         error "$what lacks [join $missing {, }], and no incomplete line says the file is incomplete"
@@ -476,9 +527,20 @@ proc kopje::ibis::render_model {model incomplete} {
 }
 
 proc kopje::ibis::render_table {what keyword table} {
-    variable row_limit
+    variable volts_axis
     check_keys $what $table rows comments
-    set rows [dict get $table rows]
+    set lines [list "\[$keyword\]"]
+    foreach line [optional $table comments] {
+        lappend lines [comment "a comment of $what" $line]
+    }
+    return [concat $lines [render_rows $what [dict get $table rows] $volts_axis]]
+}
+
+# The rows of an I-V or V-t table, the first column along AXIS
+proc kopje::ibis::render_rows {what rows axis} {
+    variable row_limit
+    set quantity [dict get $axis quantity]
+    set unit [dict get $axis unit]
     if {![string is list $rows]} {
         error "the rows of $what are not a list"
     }
@@ -490,30 +552,138 @@ proc kopje::ibis::render_table {what keyword table} {
         error "$what has [lindex {{no rows} {one row}} $count], and a table needs at least two"
     }
 
-    set lines [list "\[$keyword\]"]
-    foreach line [optional $table comments] {
-        lappend lines [comment "a comment of $what" $line]
-    }
+    set lines {}
     set number 0
     set previous {}
     foreach row $rows {
         incr number
         if {![string is list $row] || [llength $row] != 4} {
-            error "row $number of $what is not four values (volts typ min max)"
+            error "row $number of $what is not four values ([dict get $axis column] typ min max)"
         }
-        lassign $row volts typ min max
-        set volts [figure "the voltage in row $number of $what" $volts]
-        set currents [figures "row $number of $what" [list $typ $min $max]]
+        lassign $row first typ min max
+        set first [figure "the $quantity in row $number of $what" $first]
+        set values [figures "row $number of $what" [list $typ $min $max]]
 
-        # compared as written, so two voltages that round together fail here
-        if {$previous ne "" && [scan $volts %g] <= [scan $previous %g]} {
-            error "the voltages of $what do not increase at row $number\
-                ($previous V then $volts V, as written)"
+        # compared as written, so two values that round together fail here
+        if {$previous ne "" && [scan $first %g] <= [scan $previous %g]} {
+            error "the ${quantity}s of $what do not increase at row $number\
+                ($previous $unit then $first $unit, as written)"
         }
-        set previous $volts
-        lappend lines [format %12s%15s%15s%15s $volts {*}$currents]
+        set previous $first
+        lappend lines [format %12s%15s%15s%15s $first {*}$values]
     }
     return $lines
+}
+
+# One dV/dt entry of [Ramp] as written: dV with five figures over dt in
+# nanoseconds with five figures, never reduced, so that three entries fit
+# in 80 columns
+proc kopje::ibis::slope {what entry} {
+    if {$entry eq "NA"} {
+        return NA
+    }
+    if {![string is list $entry] || [llength $entry] != 2} {
+        error "$what is not a pair of dV and dt"
+    }
+    lassign $entry dv dt
+    set dv [figure "the dV of $what" $dv 5]
+    if {[scan $dv %g] == 0} {
+        error "the dV of $what is zero"
+    }
+    set nanoseconds [figure "the dt of $what" [expr {[value "the dt of $what" $dt] * 1e9}] 5]
+    if {[scan $nanoseconds %g] <= 0} {
+        error "the dt of $what is not positive ($nanoseconds ns, as written)"
+    }
+    return $dv/${nanoseconds}n
+}
+
+proc kopje::ibis::render_ramp {what ramp} {
+    variable ramp_load
+    check_keys $what $ramp {dv_dt_r dv_dt_f} r_load
+    set lines [list {[Ramp]} [ramp_row "| variable" {typ min max}]]
+    foreach key {dv_dt_r dv_dt_f} name {dV/dt_r dV/dt_f} {
+        set entries [dict get $ramp $key]
+        if {![string is list $entries] || [llength $entries] != 3} {
+            error "the $key of $what is not a list of three entries (typ min max)"
+        }
+        if {[lindex $entries 0] in {NA ""}} {
+            error "the $key of $what has no typ value"
+        }
+        set texts {}
+        foreach column {typ min max} entry $entries {
+            lappend texts [slope "the $column $key of $what" $entry]
+        }
+        lappend lines [ramp_row $name $texts]
+    }
+
+    set load $ramp_load
+    if {[dict exists $ramp r_load]} {
+        set load [dict get $ramp r_load]
+    }
+    set load [figure "the r_load of $what" $load]
+    if {[scan $load %g] <= 0} {
+        error "the r_load of $what is not positive ($load ohm)"
+    }
+    lappend lines "R_load = $load"
+    return $lines
+}
+
+# The waveforms of a model as keyword, number of its edge and waveform,
+# checked for edge, order and count
+proc kopje::ibis::waveform_order {what waveforms} {
+    variable edges
+    variable waveform_limit
+    if {![string is list $waveforms]} {
+        error "the waveforms of $what are not a list"
+    }
+    set counts {rising 0 falling 0}
+    set order {}
+    set number 0
+    foreach waveform $waveforms {
+        incr number
+        if {![string is list $waveform] || [llength $waveform] % 2 || ![dict exists $waveform edge]} {
+            error "waveform $number of $what is not a dict with an edge"
+        }
+        set edge [dict get $waveform edge]
+        if {![dict exists $edges $edge]} {
+            error "waveform $number of $what has edge \"$edge\" (it can be rising or falling)"
+        }
+        if {$edge eq "rising" && [dict get $counts falling]} {
+            error "waveform $number of $what is rising and follows a falling one\
+                (every \[Rising Waveform\] comes before the first \[Falling Waveform\])"
+        }
+        dict incr counts $edge
+        lappend order [dict get $edges $edge] [dict get $counts $edge] $waveform
+    }
+    dict for {edge count} $counts {
+        if {$count > $waveform_limit} {
+            error "$what has $count \[[dict get $edges $edge]\] tables,\
+                over the IBIS 3.2 limit of $waveform_limit"
+        }
+    }
+    return $order
+}
+
+proc kopje::ibis::render_waveform {what keyword waveform} {
+    variable fixtures
+    variable time_axis
+    check_keys $what $waveform {edge r_fixture v_fixture rows} \
+        [concat [lrange [dict keys $fixtures] 2 end] comments]
+    set lines [list "\[$keyword\]"]
+    foreach line [optional $waveform comments] {
+        lappend lines [comment "a comment of $what" $line]
+    }
+    dict for {key name} $fixtures {
+        if {[dict exists $waveform $key]} {
+            set value [figure "the $key of $what" [dict get $waveform $key]]
+            if {$key eq "r_fixture" && [scan $value %g] <= 0} {
+                error "the r_fixture of $what is not positive ($value ohm)"
+            }
+            lappend lines "$name = $value"
+        }
+    }
+    lappend lines [format |%11s%15s%15s%15s time V(typ) V(min) V(max)]
+    return [concat $lines [render_rows $what [dict get $waveform rows] $time_axis]]
 }
 
 # reader
@@ -545,7 +715,7 @@ proc kopje::ibis::read {path} {
     set state [dict create tail [file tail $path] area start context {} context_line 0 \
         shown {} collect 0 comments {} seen {} incomplete {} notes {} source {} \
         package {} package_note {} pins {} pin_lines {} models {} model {} \
-        rows {} table_comments {} data {}]
+        rows {} table_comments {} ramp {} waveform {} data {}]
 
     set number 0
     foreach line $lines {
@@ -648,6 +818,8 @@ proc kopje::ibis::settle {stateVar} {
 
 proc kopje::ibis::close_context {stateVar} {
     upvar 1 $stateVar state
+    variable ramp_load
+    variable fixtures
     settle state
     set context [dict get $state context]
     set line [dict get $state context_line]
@@ -678,6 +850,37 @@ proc kopje::ibis::close_context {stateVar} {
             }
             dict set state model tables $context \
                 [dict create rows [dict get $state rows] comments [dict get $state table_comments]]
+        }
+        ramp {
+            set ramp [dict get $state ramp]
+            foreach key {dv_dt_r dv_dt_f} name {dV/dt_r dV/dt_f} {
+                if {![dict exists $ramp $key]} {
+                    fail_at $line "$shown of model [dict get $state model name] has no $name"
+                }
+            }
+            if {![dict exists $ramp r_load]} {
+                dict set ramp r_load $ramp_load
+            }
+            dict set state model ramp [dict filter $ramp key dv_dt_r dv_dt_f r_load]
+        }
+        rising - falling {
+            set what "$shown of model [dict get $state model name]"
+            set count [llength [dict get $state rows]]
+            if {$count < 2} {
+                fail_at $line "$what has [lindex {{no rows} {one row}} $count], and a table needs at least two"
+            }
+            set given [dict get $state waveform]
+            set waveform [dict create edge $context]
+            dict for {key name} $fixtures {
+                if {[dict exists $given $key]} {
+                    dict set waveform $key [dict get $given $key]
+                } elseif {$key in {r_fixture v_fixture}} {
+                    fail_at $line "$what has no $name"
+                }
+            }
+            dict set waveform rows [dict get $state rows]
+            dict set waveform comments [dict get $state table_comments]
+            dict set state model waveforms [concat [dict get $state model waveforms] [list $waveform]]
         }
     }
     dict set state context {}
@@ -716,6 +919,7 @@ proc kopje::ibis::keyword {stateVar line} {
     variable unsupported
     variable name_limit
     variable reserved
+    variable waveform_limit
     if {![regexp {^\[([^\]]*)\]\s*(.*)$} $line -> raw argument]} {
         error "keyword without a closing \"\]\""
     }
@@ -832,7 +1036,7 @@ proc kopje::ibis::keyword {stateVar line} {
                 }
             }
             dict set state area model
-            dict set state model [dict create name $model_name comments {} tables {}]
+            dict set state model [dict create name $model_name comments {} tables {} waveforms {}]
             open_context state model $shown $number 1
         }
         "temperature range" - "voltage range" {
@@ -861,6 +1065,42 @@ proc kopje::ibis::keyword {stateVar line} {
             dict set state rows {}
             dict set state table_comments {}
             open_context state $key $shown $number 1
+        }
+        ramp {
+            if {$area ne "model"} {
+                error "$shown outside a \[Model\]"
+            }
+            if {[dict exists $state model ramp]} {
+                error "second $shown in model [dict get $state model name]"
+            }
+            if {$argument ne ""} {
+                error "unexpected text after $shown"
+            }
+            dict set state ramp {}
+            open_context state ramp $shown $number
+        }
+        "rising waveform" - "falling waveform" {
+            if {$area ne "model"} {
+                error "$shown outside a \[Model\]"
+            }
+            if {$argument ne ""} {
+                error "unexpected text after $shown"
+            }
+            set edge [lindex $name 0]
+            set count 0
+            foreach waveform [dict get $state model waveforms] {
+                if {[dict get $waveform edge] eq $edge} {
+                    incr count
+                }
+            }
+            if {$count >= $waveform_limit} {
+                error "model [dict get $state model name] has more than $waveform_limit\
+                    $shown tables, the IBIS 3.2 limit"
+            }
+            dict set state rows {}
+            dict set state table_comments {}
+            dict set state waveform {}
+            open_context state $edge "$shown [incr count]" $number 1
         }
         end {
             if {$area ne "component" && $area ne "model"} {
@@ -915,7 +1155,7 @@ proc kopje::ibis::finish {stateVar} {
 
 proc kopje::ibis::data {stateVar line} {
     upvar 1 $stateVar state
-    variable row_limit
+    variable volts_axis
     variable pin_limit
     variable name_limit
     set context [dict get $state context]
@@ -966,25 +1206,147 @@ proc kopje::ibis::data {stateVar line} {
             subparameter state $line
         }
         Pulldown - Pullup - GND_clamp - POWER_clamp {
-            set what "$shown of model [dict get $state model name]"
-            if {[llength $words] != 4} {
-                error "a row of $what has [llength $words] columns, not 4 (volts typ min max)"
-            }
-            set rows [dict get $state rows]
-            if {[llength $rows] >= $row_limit} {
-                error "$what has more than $row_limit rows, the IBIS 3.2 limit"
-            }
-            set volts [entry "the voltage" [lindex $words 0]]
-            set row [list $volts {*}[typ_min_max "the row at [lindex $words 0] V" [lrange $words 1 end]]]
-            if {[llength $rows] && $volts <= [lindex $rows end 0]} {
-                error "the voltages of $what do not increase ([lindex $rows end 0] V then $volts V)"
-            }
-            dict lappend state rows $row
+            table_row state "$shown of model [dict get $state model name]" $words $volts_axis
+        }
+        ramp {
+            ramp_line state $line
+        }
+        rising - falling {
+            waveform_line state $line
         }
         default {
             error "unexpected text after $shown"
         }
     }
+}
+
+# A row of an I-V or V-t table, the first column along AXIS
+proc kopje::ibis::table_row {stateVar what words axis} {
+    upvar 1 $stateVar state
+    variable row_limit
+    set unit [dict get $axis unit]
+    if {[llength $words] != 4} {
+        error "a row of $what has [llength $words] columns, not 4 ([dict get $axis column] typ min max)"
+    }
+    set rows [dict get $state rows]
+    if {[llength $rows] >= $row_limit} {
+        error "$what has more than $row_limit rows, the IBIS 3.2 limit"
+    }
+    set first [entry "the [dict get $axis quantity]" [lindex $words 0]]
+
+    # a first column written with its unit or scale letter is shown as written
+    set at [lindex $words 0]
+    if {![string is alpha [string index $at end]]} {
+        append at " $unit"
+    }
+    set row [list $first {*}[typ_min_max "the row at $at" [lrange $words 1 end]]]
+    if {[llength $rows] && $first <= [lindex $rows end 0]} {
+        error "the [dict get $axis quantity]s of $what do not increase\
+            ([lindex $rows end 0] $unit then $first $unit)"
+    }
+    dict lappend state rows $row
+}
+
+# A dV/dt entry of [Ramp]: dV and dt, or NA where allowed
+proc kopje::ibis::ratio {what word {na 0}} {
+    if {$word eq "NA"} {
+        if {!$na} {
+            error "$what is NA"
+        }
+        return NA
+    }
+    set parts [split $word /]
+    if {[llength $parts] == 1} {
+        error "$what \"$word\" has no \"/\" between dV and dt"
+    }
+    if {[llength $parts] > 2} {
+        error "$what \"$word\" has more than one \"/\""
+    }
+    lassign $parts dv dt
+    set dv [entry "the dV of $what" $dv]
+    set dt [entry "the dt of $what" $dt]
+    if {$dv == 0} {
+        error "the dV of $what is zero"
+    }
+    if {$dt <= 0} {
+        error "the dt of $what is not positive ($dt s)"
+    }
+    return [list $dv $dt]
+}
+
+proc kopje::ibis::ramp_line {stateVar line} {
+    upvar 1 $stateVar state
+    set what "[dict get $state shown] of model [dict get $state model name]"
+    if {[regexp {^\s*(\S+?)\s*=\s*(.*)$} $line -> name value]} {
+        set equals 1
+        set values [regexp -all -inline {\S+} $value]
+    } else {
+        set equals 0
+        set values [lassign [regexp -all -inline {\S+} $line] name]
+    }
+    set key [string map {/ _} [string tolower $name]]
+    if {$key ni {dv_dt_r dv_dt_f r_load}} {
+        error "unknown subparameter \"$name\" in $what (it can be dV/dt_r, dV/dt_f or R_load)"
+    }
+    if {[dict exists $state ramp $key]} {
+        error "second $name in $what"
+    }
+    if {$key eq "r_load"} {
+        if {!$equals || [llength $values] != 1} {
+            error "$name must be written \"$name = value\""
+        }
+        set load [entry $name [lindex $values 0]]
+        if {$load <= 0} {
+            error "$name of $what is not positive ($load ohm)"
+        }
+        dict set state ramp r_load $load
+        return
+    }
+    if {$equals} {
+        error "$name takes no \"=\""
+    }
+    if {[llength $values] != 3} {
+        error "$name has [llength $values] values, not 3 (typ min max)"
+    }
+    lassign $values typ min max
+    dict set state ramp $key [list [ratio "the typ value of $name" $typ] \
+        [ratio "the min value of $name" $min 1] [ratio "the max value of $name" $max 1]]
+}
+
+proc kopje::ibis::waveform_line {stateVar line} {
+    upvar 1 $stateVar state
+    variable fixtures
+    variable time_axis
+    set what "[dict get $state shown] of model [dict get $state model name]"
+    set words [regexp -all -inline {\S+} $line]
+    set names [dict values $fixtures]
+    if {[regexp {^\s*(\S+?)\s*=\s*(.*)$} $line -> name value]} {
+        set key [string tolower $name]
+        if {![dict exists $fixtures $key]} {
+            error "unknown subparameter \"$name\" in $what (it can be [join $names {, }])"
+        }
+        if {[llength [dict get $state rows]]} {
+            error "$name after the rows of $what (the subparameters come before the table)"
+        }
+        if {[dict exists $state waveform $key]} {
+            error "second $name in $what"
+        }
+        set values [regexp -all -inline {\S+} $value]
+        if {[llength $values] != 1} {
+            error "$name must be written \"$name = value\""
+        }
+        set figure [entry $name [lindex $values 0]]
+        if {$key eq "r_fixture" && $figure <= 0} {
+            error "$name of $what is not positive ($figure ohm)"
+        }
+        dict set state waveform $key $figure
+        return
+    }
+    if {[dict exists $fixtures [string tolower [lindex $words 0]]]} {
+        set name [lindex $words 0]
+        error "$name must be written \"$name = value\""
+    }
+    table_row state $what $words $time_axis
 }
 
 proc kopje::ibis::subparameter {stateVar line} {

@@ -161,9 +161,9 @@ proc kopje::pool::tables {text} {
             error "$where: table $name is declared twice"
         }
         switch -- $kind {
-            dc      { set wanted {start stop points} }
+            dc - ac { set wanted {start stop points} }
             tran    { set wanted {stop} }
-            default { error "$where: table $name has kind \"$kind\", not dc or tran" }
+            default { error "$where: table $name has kind \"$kind\", not dc, ac or tran" }
         }
         set declaration [dict create kind $kind line $number]
         foreach pair [lrange $fields 2 end] {
@@ -804,6 +804,7 @@ proc kopje::pool::check_table {name table declaration} {
     set scale [lindex [dict get $table columns] 0]
     set kind [dict get $declaration kind]
     if {($kind eq "dc" && ![string match -nocase *-sweep $scale])
+            || ($kind eq "ac" && ![string equal -nocase frequency $scale])
             || ($kind eq "tran" && ![string equal -nocase time $scale])} {
         error "$name.txt has the scale column $scale, which does not belong to a $kind analysis"
     }
@@ -811,7 +812,7 @@ proc kopje::pool::check_table {name table declaration} {
     set last [lindex $sweep end]
     set stop [dict get $declaration stop]
     switch -- [dict get $declaration kind] {
-        dc {
+        dc - ac {
             set points [dict get $declaration points]
             set start [dict get $declaration start]
             if {[llength $sweep] != $points} {

@@ -1,5 +1,5 @@
 [IBIS Ver]          3.2
-| a ramp, which the reader does not take yet
+| a pullup reference, which the reader does not take
 [File Name]         unsupported.ibs
 [File Rev]          1.0
 [Source]
@@ -23,7 +23,5 @@ C_comp                    2.07e-12            NA            NA
        -1.95     -0.1234568           -0.1           -0.2
            0              0              0              0
          3.9           0.06           0.04           0.08
-[Ramp]
-dV/dt_r            0.9/0.4n      NA            NA
-dV/dt_f            0.9/0.5n      NA            NA
+[Pullup Reference]     1.8          1.65          1.95
 [End]

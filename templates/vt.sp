@@ -1,0 +1,30 @@
+* {TITLE}
+.lib {MODELS} {PROCESS}
+.include {NETLIST}
+.temp {TEMP}
+.option seed=1
+.option method=gear reltol=1e-4 abstol=1e-12 gminsteps=20 srcsteps=20
+.option {SOLVER}
+
+* supplies, ties and drive mode
+{SUPPLIES}
+
+* pad under test, driver enabled, input buffer disabled as in the I-V sweeps
+{INSTANCE}
+vdata {DATA} 0 pwl({DATA_WAVE})
+venable {ENABLE} 0 0
+vdisable {DISABLE} 0 {CORE}
+
+* IBIS test fixture
+rfixture {PIN} fixture {R_FIXTURE}
+vfixture fixture 0 {V_FIXTURE}
+
+* table {TABLE} tran stop={STOP}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran {STEP} {STOP} 0 {MAX_STEP}
+wrdata {TABLE}.txt v({PIN}) v({DATA})
+.endc
+.end
