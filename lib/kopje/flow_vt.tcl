@@ -11,11 +11,12 @@ namespace eval kopje::flow {
     variable vt_input_start 1e-9
     variable vt_input_ramp 100e-12
 
-    # Window of one edge, from the input instant. The falling edge into
-    # the fixture to VDDIO takes 70 ns to 100 ns to come within 0.1% of
-    # its swing at tt and ss, because the pulldown segments turn on one by
-    # one, so the window is doubled until the pad has settled.
-    variable vt_window 50e-9
+    # First window of each edge, from the input instant, doubled until the
+    # pad has settled. The falling edge into the fixture to VDDIO takes
+    # about 70 ns at ff and over 90 ns at tt and ss to come within 0.1% of
+    # its swing, because the pulldown segments turn on one by one, so it
+    # starts at 200 ns.
+    variable vt_windows {ground {rising 50e-9 falling 50e-9} rail {rising 50e-9 falling 200e-9}}
     variable vt_doublings 4
     variable vt_max_step 50e-12
     variable vt_settle_share 0.001
@@ -143,7 +144,7 @@ proc kopje::flow::vt_waveform {pad result plan} {
 # the first window, and the C_comp deck of every corner. Returns
 # {corner fixture edge} -> pool id.
 proc kopje::flow::vt_submit {pad model family {netlist ""}} {
-    variable vt_window
+    variable vt_windows
     variable vt_fixtures
     variable vt_edges
     set name [dict get $pad name]
@@ -157,7 +158,8 @@ proc kopje::flow::vt_submit {pad model family {netlist ""}} {
         set corner_name [dict get $corner name]
         foreach fixture $vt_fixtures {
             foreach edge $vt_edges {
-                lassign [vt_deck $pad $corner $netlist $ports $model $fixture $edge $vt_window] deck
+                lassign [vt_deck $pad $corner $netlist $ports $model $fixture $edge \
+                    [dict get $vt_windows $fixture $edge]] deck
                 dict set ids [list $corner_name $fixture $edge] [submit_once $deck [dict get $corner temp] \
                     "$name $model $edge into $fixture fixture $corner_name"]
             }
@@ -174,8 +176,7 @@ proc kopje::flow::vt_submit {pad model family {netlist ""}} {
 # vt_doublings times. Returns {corner fixture edge} -> run, where a run
 # holds the corner, plan, result, doublings and waveform.
 proc kopje::flow::vt_runs {pad model family {netlist ""}} {
-    variable vt_window
-    variable vt_doublings
+    variable vt_windows
     variable vt_fixtures
     variable vt_edges
     set name [dict get $pad name]
@@ -198,7 +199,7 @@ proc kopje::flow::vt_runs {pad model family {netlist ""}} {
         set jobs {}
         foreach request $pending {
             dict with request {}
-            set window [expr {$vt_window * 2 ** $doublings}]
+            set window [expr {[dict get $vt_windows $fixture $edge] * 2 ** $doublings}]
             lassign [vt_deck $pad $corner $netlist $ports $model $fixture $edge $window] deck plan
             set id [submit_once $deck [dict get $corner temp] \
                 "$name $model $edge into $fixture fixture [dict get $corner name][expr {$doublings
@@ -213,16 +214,9 @@ proc kopje::flow::vt_runs {pad model family {netlist ""}} {
             set waveform [vt_waveform $pad $result $plan]
             set key [list [dict get $corner name] $fixture $edge]
             set what "$name $model $edge into the $fixture fixture at [dict get $corner name]"
-            set settle [dict get $waveform settle]
-            if {![dict get $settle settled]} {
-                set window [dict get $plan window]
-                set moved [format "moves %.3g mV over the last tenth of its %g ns window, more than %.3g mV" \
-                    [expr {[dict get $settle movement] / 1e-3}] [expr {$window / 1e-9}] \
-                    [expr {[dict get $settle limit] / 1e-3}]]
-                if {$doublings >= $vt_doublings} {
-                    error "$what never settles: after $doublings doublings the pad still $moved"
-                }
-                log "$what: the pad $moved; doubling the window"
+            set verdict [vt_verdict $what [dict get $waveform settle] [dict get $plan window] $doublings]
+            if {$verdict ne "settled"} {
+                log $verdict
                 lappend pending [dict create corner $corner fixture $fixture edge $edge \
                     doublings [expr {$doublings + 1}]]
                 continue
@@ -232,6 +226,22 @@ proc kopje::flow::vt_runs {pad model family {netlist ""}} {
         }
     }
     return $runs
+}
+
+# "settled" for a run that settled, the reason to double the window for
+# one that did not, and an error for one that has used every doubling
+proc kopje::flow::vt_verdict {what settle window doublings} {
+    variable vt_doublings
+    if {[dict get $settle settled]} {
+        return settled
+    }
+    set moved [format "moves %.3g mV over the last tenth of its %g ns window, more than %.3g mV" \
+        [expr {[dict get $settle movement] / 1e-3}] [expr {$window / 1e-9}] \
+        [expr {[dict get $settle limit] / 1e-3}]]
+    if {$doublings >= $vt_doublings} {
+        error "$what never settles: after $doublings doublings the pad still $moved"
+    }
+    return "$what: the pad $moved; doubling the window"
 }
 
 # One waveform table of the family: each column resampled on the common
@@ -511,8 +521,19 @@ proc kopje::flow::vt_model {pad model family columns corners fines} {
 # Returns the check's result; a miss is a figure, which the caller judges.
 proc kopje::flow::endpoint_check {pad model family} {
     package require kopje::endpoint
+    global env
     set name [dict get $pad name]
     set path [ibis_path $pad $family]
+
+    # Under signoff the file must come from the netlist that signoff names,
+    # because no simulation here would notice another one.
+    if {[info exists env(SIGNOFF_NETLIST)]} {
+        set ours [netlist_path $pad]
+        set theirs [signoff_netlist]
+        if {[read_text $ours netlist] ne [read_text $theirs netlist]} {
+            error "$path was characterised on $ours, and signoff names $theirs, which differs from it"
+        }
+    }
     lassign [written_model $pad $model $family] data found
     set model_name [dict get $found name]
     set corners [dict create]
