@@ -52,8 +52,9 @@ part not built yet names that part, and that part stands in
        measured current, and the shortfall stands in ``signoff/pending``.
        Inside 0 V to VDDIO nothing is relaxed.
      - ``tests/iv.test`` (a diode-plus-resistor case within 1 uA between 0
-       and VDDIO, a case just past the row budget, the share ladder); the
-       endpoint check comes with the waveform part.
+       and VDDIO, a case just past the row budget, the share ladder), and
+       the endpoint check on the CI sample (the ``endpoint`` bench and spec
+       row, worst ratio 0.166 in ``doc/ibis.rst``).
    * - 4
      - The clamp-DC bound in the wrong unit, and no driver-off case.
      - high
@@ -109,8 +110,11 @@ part not built yet names that part, and that part stands in
        so the extraction that is now characterised carries its capacitance
        and no bond-pad cell is added. The pending row for a separate
        bond-pad extraction is gone.
-     - The waveform part (C_comp against the AC figure). The extraction's
-       PAD capacitance is in ``doc/netlist.rst``.
+     - The C_comp deck runs charge and AC with INP_DIS high, and the build
+       stops where they differ by more than 5% (0.14% to 0.55% at the three
+       corners, ``doc/ibis.rst``); ``tests/vtflow.test`` holds the two
+       figures to a capacitor made by hand. The kit's PAD capacitance is
+       listed beside C_comp, with the difference as measured.
    * - 9
      - ngspice start-up. Without ``ngbehavior=hsa`` the models load with
        warnings and the pulldown reads 1% low, and the cache key could not
@@ -126,11 +130,13 @@ part not built yet names that part, and that part stands in
        a [Rising Waveform] or [Falling Waveform] table, so a 3.2 parser
        would refuse our file while our own reader and checks pass it.
      - high
-     - The rule is taken into the waveform part: at most 100 rows per
-       waveform table, an error when 0.2% of the swing needs more, and a
-       reader that refuses 101 rows.
-     - The waveform part (a reader test at 101 rows); the rule stands in
-       ``signoff/pending`` with that part.
+     - Each run keeps 1000 points of a waveform, and each table holds at
+       most 100 rows within 0.2% of its swing; needing more is an error,
+       and the writer and the reader refuse 101 rows. The committed tables
+       need 58 to 77 rows.
+     - ``tests/ibis.test`` (the reader refuses a 101-row table and takes a
+       100-row one), ``tests/vt.test`` (a staircase that needs 101 rows
+       fails, one that fits passes) and ``tests/vtflow.test``.
    * - R2.2
      - No run measures the receiver thresholds Vinl and Vinh, and playback
        takes crossings at the written thresholds, so a wrong pair can pass.
@@ -182,8 +188,9 @@ part not built yet names that part, and that part stands in
      - high
      - Charge over swing is compared with the AC capacitance averaged over
        bias points across the same swing, INP_DIS high in both, within 5%.
-     - The waveform part (C_comp against the swing-averaged AC figure); it
-       stands in ``signoff/pending`` (``kopje:ccomp:gpiov2/strong_fast/1v8``).
+     - Every build of the IBIS file compares the two at each corner
+       (``doc/ibis.rst``); ``tests/vtflow.test`` checks the swing average
+       against a closed form and a case 5.3% apart that must fail.
    * - 12
      - The CI budget on the extraction. With every capacitor kept a
        transient takes several times the schematic's, and signoff stops an
@@ -207,5 +214,8 @@ part not built yet names that part, and that part stands in
        a comment naming its corner, and the min/max test holds it to
        min <= typ <= max.
      - The min/max test of the I-V tables is in ``tests/iv.test`` (two
-       unequal corners in both orders). C_comp and its own test come with
-       the waveform part, which stands in ``signoff/pending``.
+       unequal corners in both orders). C_comp's order is tested in
+       ``tests/vt.test`` (unequal values in both orders, a tie), and
+       ``tests/vtflow.test`` holds the committed file to
+       min <= typ <= max. On the extraction C_comp is smallest at ff and
+       largest at ss.

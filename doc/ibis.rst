@@ -1,26 +1,32 @@
-IBIS file of the gpiov2 pad: the I-V part
-=========================================
+IBIS file of the gpiov2 pad
+===========================
 
 ``bin/kopje ibis gpiov2`` writes ``build/views/gpiov2/ibis/gpiov2_1v8.ibs``,
 an IBIS 3.2 file with one model, ``gpiov2_strong_fast`` (DM=110, SLOW=0),
 for the 1v8 family. Its typ, min and max columns come from
 ``tt_tt_025C_1v80_1v80``, ``ss_ss_100C_1v60_1v65`` and
 ``ff_ff_n40C_1v95_1v95``, all simulated on the reduced extraction
-(``doc/netlist.rst``). This part writes the header, [Component], [Package],
-[Pin], the [Model] keywords with Vinl and Vinh, and the four I-V tables. C_comp,
-[Ramp] and the waveforms come with the V-t tables, so the file opens with
-``INCOMPLETE:`` comment lines and holds no placeholder for them. A copy of
-the file is committed as ``views/gpiov2/gpiov2_1v8.ibs``, and signoff's
-``rebuilt`` check holds it to the one CI builds.
+(``doc/netlist.rst``). The file holds the header, [Component], [Package],
+[Pin], the [Model] keywords with Vinl, Vinh and C_comp, the four I-V tables,
+[Ramp], and a [Rising Waveform] and a [Falling Waveform] into 50 ohm to
+each rail. Its ``INCOMPLETE:`` comment lines now name only the I-V tables'
+departure shortfall outside 0 V to VDDIO. A copy of the file is committed as
+``views/gpiov2/gpiov2_1v8.ibs``, and signoff's ``rebuilt`` check holds it to
+the one CI builds.
 
 Every later check reads the written file through our own reader,
 ``kopje::ibis::read``, never the writer's data. The reader is strict: it
 refuses an unknown or misplaced keyword, a line over 80 characters, a tab, a
-table of more than 100 rows, voltages that do not increase, a row without a
-typ value, a wrong [File Name] and a file without [End]. CI also reads the
-file with an independent parser from PyPI (ecdtools 0.7.0, in a virtual
-environment that ``.ci/run`` makes) and compares every table value, Vinl,
-Vinh and both ranges with ours (``tests/ibis_independent.py``).
+table of more than 100 rows (I-V or waveform), voltages or times that do not
+increase, a row without a typ value, a waveform without R_fixture or
+V_fixture, a [Ramp] entry that is not an explicit fraction, a wrong
+[File Name] and a file without [End]. CI also reads the file with an
+independent parser from PyPI (ecdtools 0.7.0, in a virtual environment that
+``.ci/run`` makes) and compares every table value, Vinl, Vinh, C_comp, both
+ranges, both [Ramp] entries with R_load, and every waveform's fixture and
+rows with ours (``tests/ibis_independent.py``). ecdtools drops C_fixture,
+L_fixture and the DUT subparameters, which our file does not write, and the
+script prints any such value as not compared.
 
 Sweeps
 ------
@@ -161,7 +167,8 @@ typ is the family's typ corner. Of the other two, the weaker by measured
 pulldown plus pullup current at VDDIO/2 goes to min: 16.63 mA at ss against
 40.35 mA at ff (26.40 mA at tt). [Temperature Range] and [Voltage Range]
 follow the columns, so min holds 100 C and 1.65 V and max holds -40 C and
-1.95 V.
+1.95 V. The waveforms and [Ramp] take the same columns. C_comp does not
+(see below).
 
 Vinl and Vinh
 -------------
@@ -199,6 +206,148 @@ which a factor of two or a swapped edge cannot pass (-16.4 mV for Vinh,
 +8.1 mV for Vinl). No DC trip point is established yet, and the cause of
 the drift is not found (``kopje:ibis:gpiov2/thresholds/rate`` in
 ``signoff/pending``).
+
+Waveforms
+---------
+
+Each corner runs four transients on the prepared extraction: OUT rises and
+falls with the driver enabled and the input buffer disabled (as in the I-V
+sweeps), and the pad drives R_fixture = 50 ohm to V_fixture = 0 V or to
+VDDIO. OUT switches in a straight 100 ps ramp that starts 1 ns into every
+run, and that instant is t = 0 of every table, so the two waveforms of an
+edge line up for the switching coefficients of the playback. Every run is
+its own deck (``templates/vt.sp``), with KLU and a largest step of 50 ps.
+
+A run must settle. The pad may move at most 0.1% of its swing over the last
+tenth of its window, or the window is doubled and the run repeated, at most
+four times, and a run that still moves is an error. Most edges settle in
+50 ns. The falling edge into the fixture to VDDIO is much slower: the
+pulldown segments turn on one by one, and the pad takes about 70 ns at ff
+and over 90 ns at tt and ss to come within 0.1% of its swing, so that edge
+starts with a 200 ns window. The slow fall belongs to the driver. A run at
+ss with the input buffer enabled differed from the disabled one by 18 uV.
+
+Each run keeps 1000 points of its waveform, on a lattice that spans the
+longest window of the family's three runs of that table. A run that ended
+sooner had settled, so its column holds its last value to the end. The
+rows are then placed jointly for the three columns, as for the I-V tables,
+until linear interpolation between rows departs from every lattice point by
+at most 0.2% of that column's swing. A table that needs more than 100 rows
+is an error. The achieved departure of every table is in the report and in
+a comment line of the table.
+
+.. list-table:: Waveform tables of the committed file (the run below)
+   :header-rows: 1
+
+   * - Table
+     - Span
+     - Rows
+     - Worst departure, typ, min, max
+   * - [Rising Waveform], 50 ohm to 0 V
+     - 50 ns
+     - 77
+     - 0.189%, 0.195%, 0.191%
+   * - [Rising Waveform], 50 ohm to VDDIO
+     - 50 ns
+     - 58
+     - 0.200%, 0.194%, 0.185%
+   * - [Falling Waveform], 50 ohm to 0 V
+     - 50 ns
+     - 69
+     - 0.149%, 0.179%, 0.120%
+   * - [Falling Waveform], 50 ohm to VDDIO
+     - 200 ns
+     - 64
+     - 0.162%, 0.198%, 0.192%
+
+[Ramp]
+------
+
+[Ramp] is taken from the 20% and 80% points of the swing between a
+waveform's first and last points, as the IBIS specification defines it
+(I/O Buffer Information Specification, Version 3.2, the [Ramp] keyword, and
+section 9, Notes on Data Derivation Method). Its load is R_load = 50 ohm to
+the opposite rail, which is the fixture to ground for dV/dt_r and the
+fixture to VDDIO for dV/dt_f. These are two of the four waveforms, so
+[Ramp] needs no runs of its own. dV is 60% of the swing, and the ratio is
+written unreduced, with dV and dt to five figures.
+
+.. list-table:: [Ramp] of the committed file
+   :header-rows: 1
+
+   * - Column
+     - dV/dt_r
+     - dV/dt_f
+   * - typ (tt)
+     - 0.2086 V / 6.195 ns
+     - 0.5957 V / 27.92 ns
+   * - min (ss)
+     - 0.1444 V / 10.01 ns
+     - 0.3893 V / 40.43 ns
+   * - max (ff)
+     - 0.3075 V / 3.871 ns
+     - 0.8230 V / 18.00 ns
+
+C_comp
+------
+
+C_comp is the pad's capacitance with the driver off (OE_N high) and the
+input buffer disabled (INP_DIS high), in one deck per corner
+(``templates/ccomp.sp``). The pad is ramped from 0 V to VDDIO in 50 ns,
+held, and ramped back. The charge into the pad less the static current of
+the I-V sweep with the driver off at the same voltage, over the swing, gives
+one figure on the way up and one on the way down, and C_comp is their mean.
+The same deck then runs AC analyses at 1 MHz at 11 bias points from 0 V to
+VDDIO and averages the small-signal capacitance over the swing by
+trapezoids. A single point at VDDIO/2 would not do, because most of C_comp
+is junction capacitance, which changes with bias (1.94 pF to 2.08 pF over
+the swing at tt). The two figures must agree within 5%, or the build stops.
+
+The AC deck runs with gmin at 1e-10 S. At tt the disabled pad's operating
+points defeat gmin and source stepping at ngspice's default of 1e-12 S,
+and ngspice's transient operating point then takes minutes a bias point. The
+added conductance has no imaginary part. At ss it moved the AC figures by
+0.5% at 0 V and by 0.3% or less at the other bias points.
+
+.. list-table:: C_comp of each corner (pF)
+   :header-rows: 1
+
+   * - Corner
+     - Charge, up / down
+     - Charge, mean
+     - AC over the swing
+     - Difference
+   * - tt_tt_025C_1v80_1v80
+     - 2.0287 / 1.9971
+     - 2.0129
+     - 2.0049
+     - 0.40%
+   * - ss_ss_100C_1v60_1v65
+     - 2.0794 / 2.0502
+     - 2.0648
+     - 2.0620
+     - 0.14%
+   * - ff_ff_n40C_1v95_1v95
+     - 1.9788 / 1.9456
+     - 1.9622
+     - 1.9514
+     - 0.55%
+
+IBIS 3.2 orders every subparameter other than the I-V and V-t data by
+magnitude (section 9, Notes on Data Derivation Method). C_comp's min column
+therefore holds the smallest value, 1.9622 pF from ff, and its max column the
+largest, 2.0648 pF from ss, which is the other way round from the weak-corner
+rule of the tables. Comment lines of the model name each value's corner.
+
+The kit's Liberty gives PAD 1.2017 pF at ss_ss_100C_1v60_1v65, where our
+C_comp is 2.0648 pF, 0.863 pF (72%) more. The bond pad is inside the
+extraction, so it does not explain the difference. Of our figure, 0.580 pF
+are the extracted wiring capacitors on PAD, bond pad included, and the
+rest is device capacitance, mostly junctions, which alone exceeds the kit's
+figure. The Liberty run's own PAD capacitance with the input buffer
+disabled, measured by another deck at another ramp rate, is 2.0355 pF, 1.4%
+below C_comp. We cannot tell how the kit measured its figure, so the
+difference is reported and not corrected.
 
 Clamp-DC playback
 -----------------
@@ -247,7 +396,87 @@ column's corner with its driver low and the pad pulled to VDDIO through
 100 ohm settles at 0.5511 V and 10.9889 mA, and the file's min column gives
 10.9884 mA there (-0.47 uA, against a bound of 110 uA).
 
+Endpoint check
+--------------
+
+``bin/kopje check endpoint gpiov2`` reads the written file and, for every
+waveform and column, intersects the fixture's load line with the file's own
+I-V tables as an IBIS simulator evaluates them: [Pulldown] plus both clamps
+for the low state, [Pullup] plus both clamps for the high state. A rising
+waveform's first point must lie at the low state and its last point at the
+high state, and a falling one the other way round, so waveforms written
+under the wrong keyword fail. Each [Ramp] entry is checked too: its dV
+against 60% of the load-line swing of its fixture, and its dt against the
+20% to 80% time of the written waveform of the same edge and fixture. A dt
+error is turned into volts at the ramp's slope. Every comparison is held
+to 1% of its load-line swing, of which the table reductions may use a
+quarter, and every comparison is printed by pad, model, corner and edge.
+signoff runs it as the ``endpoint`` bench, and its ``endpoint`` spec row
+holds the worst ratio of error to bound at 1. The bench reads no
+simulation, so under signoff it first checks that the netlist signoff
+names is the one the file was characterised on.
+
+.. list-table:: Worst endpoint error of each corner and edge, in mV against its bound (the run below)
+   :header-rows: 1
+
+   * - Corner (column)
+     - Rising, first and last points
+     - Falling, first and last points
+     - [Ramp] dV
+     - [Ramp] dt, as volts
+   * - tt_tt_025C_1v80_1v80 (typ)
+     - 0.157 of 3.475 (last, to 0 V)
+     - 1.347 of 9.913 (last, to VDDIO)
+     - 0.842 of 9.913 (falling)
+     - 0.770 of 9.913 (falling)
+   * - ss_ss_100C_1v60_1v65 (min)
+     - 0.054 of 2.405 (last, to 0 V)
+     - 0.078 of 2.405 (first, to 0 V)
+     - 0.055 of 2.405 (rising)
+     - 0.348 of 2.405 (rising)
+   * - ff_ff_n40C_1v95_1v95 (max)
+     - 0.367 of 5.121 (last, to 0 V)
+     - 0.289 of 5.121 (first, to 0 V)
+     - 0.246 of 5.121 (rising)
+     - 0.851 of 5.121 (rising)
+
+The worst ratio is 0.166, the dt of dV/dt_r at ff. All 36 comparisons
+pass.
+
+Planted faults
+--------------
+
+Each planted fault is a patch in ``tests/faults/`` that signoff applies to a
+copy of the project before rebuilding the file from the cache. Each must
+fail its spec row on values. In a run of each patch on a copy of the project
+the worst ratio was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Caught by
+     - Worst ratio
+   * - clamp current left in [Pulldown]
+     - ``clamp_dc``
+     - 96 to 98 (driver low, below 0 V)
+   * - [Pullup] written against the pad voltage
+     - ``clamp_dc``
+     - 312 to 490 (driver high)
+   * - I-V currents written in milliamperes
+     - ``clamp_dc`` and ``endpoint``
+     - about 100,000 and 85.4 (18 of 36 comparisons miss)
+   * - [Ramp] from the 10% and 90% points
+     - ``endpoint``
+     - 20.6 (12 of 36 comparisons miss, each [Ramp] dV and dt)
+   * - rising and falling waveforms exchanged
+     - ``endpoint``
+     - 100.1 (24 of 36 miss, every first and last point)
+
 The figures on this page come from ``bin/kopje ibis gpiov2``, the clamp-DC
-playback at the three corners and ``bin/kopje check loaded gpiov2`` run on
-commit ``6f98990`` on 2026-12-21. The full report is
-``build/reports/gpiov2/iv_1v8.txt``.
+playback at the three corners, ``bin/kopje check loaded gpiov2`` and
+``bin/kopje check endpoint gpiov2``. The I-V, threshold, clamp-DC and loaded
+figures were made on commit ``6f98990`` and the waveform, [Ramp], C_comp and
+endpoint figures on commit ``2b23026``, both on 2026-12-21. The full reports
+are ``build/reports/gpiov2/iv_1v8.txt``, ``vt_1v8.txt`` and
+``endpoint_1v8.txt``.

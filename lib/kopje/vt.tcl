@@ -13,40 +13,25 @@ namespace eval kopje::vt {
 
 # input checks
 
-proc kopje::vt::number {what value} {
-    if {![kopje::iv::is_number $value]} {
-        error "vt: $what \"$value\" is not a number"
+# kopje::iv's number checks, with this package's prefix
+proc kopje::vt::checked {command args} {
+    try {
+        return [kopje::iv::$command {*}$args]
+    } on error message {
+        error [regsub {^iv: } $message {vt: }]
     }
-    return [expr {double($value)}]
+}
+
+proc kopje::vt::number {what value} {
+    return [checked number $what $value]
 }
 
 proc kopje::vt::positive {what value} {
-    set number [number $what $value]
-    if {$number <= 0} {
-        error "vt: $what must be positive, not $value"
-    }
-    return $number
+    return [checked positive $what $value]
 }
 
-# A list of numbers as doubles. A word past the double range (1e400)
-# matches the pattern and turns into Inf, so that is checked afterwards.
 proc kopje::vt::numbers {what values} {
-    if {![string is list $values]} {
-        error "vt: $what is not a list"
-    }
-    set bad [lsearch -not -regexp $values $kopje::iv::pattern]
-    if {$bad >= 0} {
-        error "vt: \"[lindex $values $bad]\" in $what is not a number"
-    }
-    set doubles [lmap value $values {expr {double($value)}}]
-    set bad [lsearch -exact -real $doubles Inf]
-    if {$bad < 0} {
-        set bad [lsearch -exact -real $doubles -Inf]
-    }
-    if {$bad >= 0} {
-        error "vt: \"[lindex $values $bad]\" in $what is not a number"
-    }
-    return $doubles
+    return [checked numbers $what $values]
 }
 
 proc kopje::vt::show {value} {

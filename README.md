@@ -2,7 +2,7 @@
 
 kopje-io characterises sky130_fd_io pads from their transistor netlists and writes the views that a chip's integrators and board designers need: an IBIS 3.2 file, a Liberty view of each pad's core-side arcs, a Verilog model with a matching specify block, and a datasheet of plots. Our I/O runs at low VDDIO, where the kit's shipped views don't go, so every number comes from our own ngspice runs on the kit's combined sky130 library. The design is described in the project's architecture document and its design review; our own table of the review's findings is `doc/design_review.rst`.
 
-Today the flow covers sky130_fd_io__top_gpiov2 in its strong push-pull fast mode: the characterised netlist (a capacitance-only Magic extraction of the kit layout, reduced to the schematic's run time, `doc/netlist.rst`), the corner table, the simulation pool with its cache, Liberty views of the OUT-to-PAD arc at ss_ss_100C_1v60_1v65 (CI) and at three more shipped corners (release), each compared with the kit's shipped table (`doc/kitref.rst`), and the I-V part of the IBIS file for the 1v8 family with its clamp-DC playback (`doc/ibis.rst`). Everything not built yet is listed in `signoff/pending`.
+Today the flow covers sky130_fd_io__top_gpiov2 in its strong push-pull fast mode: the characterised netlist (a capacitance-only Magic extraction of the kit layout, reduced to the schematic's run time, `doc/netlist.rst`), the corner table, the simulation pool with its cache, Liberty views of the OUT-to-PAD arc at ss_ss_100C_1v60_1v65 (CI) and at three more shipped corners (release), each compared with the kit's shipped table (`doc/kitref.rst`), and the IBIS file of the 1v8 family, with I-V tables, waveforms, [Ramp] and C_comp, its clamp-DC playback and its endpoint check (`doc/ibis.rst`). Everything not built yet is listed in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -39,7 +39,8 @@ bin/kopje liberty PAD CORNER ?MODEL? ?ci|refine|release? ?extraction|schematic?
                                          # committed grid views/PAD/grid_MODEL_CORNER.tcl, refine refines it again
                                          # (to 20 pF), release refines one to 100 pF; the schematic's view goes to
                                          # build/views/PAD/schematic/
-bin/kopje ibis PAD                       # build/views/PAD/ibis/PAD_1v8.ibs: I-V tables, Vinl and Vinh of the 1v8 family
+bin/kopje ibis PAD                       # build/views/PAD/ibis/PAD_1v8.ibs of the 1v8 family: I-V tables, Vinl, Vinh,
+                                         # C_comp, [Ramp] and the waveforms into 50 ohm to each rail
 bin/kopje views PAD                      # all of the above for the CI sample
 bin/kopje playback clamp-dc PAD ?CORNER? # the written I-V tables in ngspice against the transistor sweeps
                                          # (the clampdc bench of signoff; CORNER defaults to $SIGNOFF_CORNER)
@@ -50,6 +51,9 @@ bin/kopje check kitref PAD ?CORNER?      # the characterised arcs against the ki
 bin/kopje check threestate PAD           # the pad's drive and high impedance under a pull
 bin/kopje check extraction PAD           # PAD's capacitance, reduced netlist against the full extraction
 bin/kopje check loaded PAD               # one pulldown point of the written file against a loaded transistor run
+bin/kopje check endpoint PAD ?--bench?   # the written waveforms and [Ramp] against the load lines on the file's
+                                         # own I-V tables (with --bench, the endpoint bench, which leaves the
+                                         # verdict to its spec row)
 ```
 
 A run prints one line for each finished ngspice deck. Results land in `build/` (ignored by git): `build/cache/KEY/` for tables, `build/views/` for views, `build/reports/` for short reports. A failed run is kept with its deck and log under `build/runs/failed/`.
