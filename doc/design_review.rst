@@ -113,8 +113,9 @@ part not built yet names that part, and that part stands in
      - The C_comp deck runs charge and AC with INP_DIS high, and the build
        stops where they differ by more than 5% (0.14% to 0.55% at the three
        corners, ``doc/ibis.rst``); ``tests/vtflow.test`` holds the two
-       figures to a capacitor made by hand. The kit's PAD capacitance is
-       listed beside C_comp, with the difference as measured.
+       figures to a capacitor that the test writes itself. The kit's PAD
+       capacitance is listed beside C_comp, with the difference as
+       measured.
    * - 9
      - ngspice start-up. Without ``ngbehavior=hsa`` the models load with
        warnings and the pulldown reads 1% low, and the cache key could not

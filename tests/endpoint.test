@@ -52,7 +52,7 @@ test endpoint-1.3 {high state on a rail-referenced pullup} -body {
 
 test endpoint-1.4 {each column is read, min and max off the rows} -body {
     # min: 0.015 + (V - 0.4) / 175 = (1.65 - V) / 50 gives 9 V = 7.1
-    # max: 0.025 + (V - 0.4) * 0.012 / 1.4 = (1.95 - V) / 50, by hand
+    # max: 0.025 + (V - 0.4) * 0.012 / 1.4 = (1.95 - V) / 50, in closed form
     #      V = (0.039 - 0.025 + 0.4 * 0.012 / 1.4) / (0.02 + 0.012 / 1.4)
     set sample [dict merge $clamps {Pulldown {
         {-1.0 -0.05 -0.04 -0.06} {0.0 0.0 0.0 0.0} {0.4 0.02 0.015 0.025} {1.8 0.03 0.023 0.037} {3.6 0.035 0.026 0.043}

@@ -251,7 +251,7 @@ test vtflow-4.1 {charge over swing less the static current gives the capacitor o
 test vtflow-4.2 {the AC figure is the mean over the swing, not the point at VDDIO/2} -body {
     lassign [ccomp_result [file join $scratch junction] 2e-12 0 2.4e-12 1.65] result plan fine
     set figures [kopje::flow::ccomp_figures $pad $result $plan $fine]
-    # 2.4 pF * 2 * 0.7 * (sqrt(1 + 1.65 / 0.7) - 1) / 1.65 = 1.6947 pF by hand,
+    # 2.4 pF * 2 * 0.7 * (sqrt(1 + 1.65 / 0.7) - 1) / 1.65 = 1.6947 pF in closed form,
     # which 11 trapezoids overestimate by 0.12%; at VDDIO/2 alone it reads
     # 2.4 pF / sqrt(1 + 0.825 / 0.7) = 1.6265 pF
     set ac [expr {[dict get $figures ac] / 1e-12}]
