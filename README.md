@@ -13,7 +13,7 @@ make views      # the main job on the default pad (PAD=gpiov2): netlist, corners
 make check      # the unit tests; the last line reads "N passed, N failed"
 ```
 
-Both install the Debian packages they need where these are missing (Tcl 8.6, ngspice, Magic), and `.ci/run` installs its own before calling them. `make release` runs `make views`, refines the CI sample's load grid again, characterises the OUT-to-PAD arc at tt_tt_025C_1v80_3v30, ss_ss_100C_1v60_3v00 and ff_ff_n40C_1v95_5v50 on a grid to 100 pF and the schematic at ss_ss_100C_1v60_1v65, runs the reduction comparison and then signoff's release configuration. `make views` takes about 20 minutes on two cores the first time (doc/ci_budget.rst) and seconds after that, because every ngspice result is cached under `build/cache/`.
+Both install the Debian packages they need where these are missing (Tcl 8.6, ngspice, Magic), and `.ci/run` installs its own before calling them. `make release` runs `make views`, refines the CI sample's load grid again, characterises the OUT-to-PAD arc at tt_tt_025C_1v80_3v30, ss_ss_100C_1v60_3v00 and ff_ff_n40C_1v95_5v50 on a grid to 100 pF and the schematic at ss_ss_100C_1v60_1v65, runs the reduction comparison and then signoff's release configuration. `make views` takes about 29 minutes on two cores the first time (doc/ci_budget.rst) and seconds after that, because every ngspice result is cached under `build/cache/`.
 
 ## Tools the project needs
 
