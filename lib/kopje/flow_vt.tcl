@@ -140,35 +140,41 @@ proc kopje::flow::vt_waveform {pad result plan} {
     return [dict create times $times values $values end $end settle $settle]
 }
 
+# the netlist and ports of a family's V-t and C_comp decks, with the pool
+proc kopje::flow::vt_setup {pad netlist} {
+    if {$netlist eq ""} {
+        set netlist [netlist_path $pad]
+    }
+    pool_start
+    return [list $netlist [ports $pad $netlist]]
+}
+
 # The decks of a family's first round: every edge into both fixtures at
 # the first window, and the C_comp deck of every corner. Returns
-# {corner fixture edge} -> pool id.
+# {corner fixture edge} and {corner ccomp} -> {id plan}.
 proc kopje::flow::vt_submit {pad model family {netlist ""}} {
     variable vt_windows
     variable vt_fixtures
     variable vt_edges
     set name [dict get $pad name]
-    if {$netlist eq ""} {
-        set netlist [netlist_path $pad]
-    }
-    set ports [ports $pad $netlist]
-    pool_start
-    set ids [dict create]
+    lassign [vt_setup $pad $netlist] netlist ports
+    set jobs [dict create]
     foreach corner [family_corners $pad $family] {
         set corner_name [dict get $corner name]
         foreach fixture $vt_fixtures {
             foreach edge $vt_edges {
                 lassign [vt_deck $pad $corner $netlist $ports $model $fixture $edge \
-                    [dict get $vt_windows $fixture $edge]] deck
-                dict set ids [list $corner_name $fixture $edge] [submit_once $deck [dict get $corner temp] \
-                    "$name $model $edge into $fixture fixture $corner_name"]
+                    [dict get $vt_windows $fixture $edge]] deck plan
+                dict set jobs [list $corner_name $fixture $edge] [dict create plan $plan \
+                    id [submit_once $deck [dict get $corner temp] \
+                        "$name $model $edge into $fixture fixture $corner_name"]]
             }
         }
-        lassign [ccomp_deck $pad $corner $netlist $ports $model] deck
-        dict set ids [list $corner_name ccomp] [submit_once $deck [dict get $corner temp] \
-            "$name $model C_comp $corner_name"]
+        lassign [ccomp_deck $pad $corner $netlist $ports $model] deck plan
+        dict set jobs [list $corner_name ccomp] [dict create plan $plan \
+            id [submit_once $deck [dict get $corner temp] "$name $model C_comp $corner_name"]]
     }
-    return $ids
+    return $jobs
 }
 
 # Every edge of a family into both fixtures, each run until the pad
@@ -180,11 +186,7 @@ proc kopje::flow::vt_runs {pad model family {netlist ""}} {
     variable vt_fixtures
     variable vt_edges
     set name [dict get $pad name]
-    if {$netlist eq ""} {
-        set netlist [netlist_path $pad]
-    }
-    set ports [ports $pad $netlist]
-    pool_start
+    lassign [vt_setup $pad $netlist] netlist ports
     set pending {}
     foreach corner [family_corners $pad $family] {
         foreach fixture $vt_fixtures {
@@ -471,13 +473,9 @@ proc kopje::flow::vt_model {pad model family columns corners fines} {
     # C_comp by charge and by AC, each corner
     lappend lines "" "## $model: C_comp with the driver off and INP_DIS high (pF)" ""
     lappend lines [format "%-22s %9s %9s %9s %9s %8s" corner up down charge ac_mean difference]
-    set netlist [netlist_path $pad]
-    set ports [ports $pad $netlist]
     set values [dict create]
     foreach corner_name $order {
-        set corner [dict get $corners $corner_name]
-        lassign [ccomp_deck $pad $corner $netlist $ports $model] deck plan
-        set id [dict get $submitted [list $corner_name ccomp]]
+        dict with submitted [list $corner_name ccomp] {}
         kopje::pool::wait $id
         set figures [ccomp_figures $pad [ok_result $id] $plan [dict get $fines $corner_name]]
         set agreement [kopje::vt::agree [dict get $figures charge] [dict get $figures ac] $ccomp_limit]

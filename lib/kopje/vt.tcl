@@ -1,6 +1,7 @@
 # V-t tables, [Ramp] and C_comp from sampled waveforms
 package require Tcl 8.6
 package require kopje::iv
+package require kopje::arcs
 package provide kopje::vt 0.1
 
 namespace eval kopje::vt {
@@ -375,33 +376,22 @@ proc kopje::vt::charge_capacitance {times volts amps from to static_volts static
             too little for a capacitance"
     }
 
-    # samples inside the ramp with its interpolated ends
-    set first [expr {[interval $times $from] + 1}]
-    set last [interval $times $to]
-    if {[lindex $times $last] == $to} {
-        incr last -1
-    }
-    set points [list $from {*}[lrange $times $first $last] $to]
-    set pad [list [value_at $times $volts $from] {*}[lrange $volts $first $last] \
-        [value_at $times $volts $to]]
-    set currents [list [value_at $times $amps $from] {*}[lrange $amps $first $last] \
-        [value_at $times $amps $to]]
-
+    # the net current on the samples that bracket the ramp, integrated by
+    # kopje::arcs, which interpolates the ends
+    set first [interval $times $from]
+    set last [expr {min([interval $times $to] + 1, [llength $times] - 1)}]
     set bottom [lindex $static_volts 0]
     set top [lindex $static_volts end]
     set net {}
-    foreach time $points value $pad current $currents {
+    foreach time [lrange $times $first $last] value [lrange $volts $first $last] \
+            current [lrange $amps $first $last] {
         if {$value < $bottom || $value > $top} {
             error "vt: the pad is at [show $value] V at [show $time] s,\
                 outside the static currents ($bottom V to $top V)"
         }
         lappend net [expr {$current - [value_at $static_volts $static_amps $value]}]
     }
-    set charge 0.0
-    foreach t0 [lrange $points 0 end-1] t1 [lrange $points 1 end] \
-            i0 [lrange $net 0 end-1] i1 [lrange $net 1 end] {
-        set charge [expr {$charge + 0.5 * ($i0 + $i1) * ($t1 - $t0)}]
-    }
+    set charge [kopje::arcs::integral [lrange $times $first $last] $net $from $to]
     return [expr {$charge / $swing}]
 }
 
@@ -415,12 +405,9 @@ proc kopje::vt::average_capacitance {biases capacitances} {
         error "vt: [llength $capacitances] capacitances for [llength $biases] biases"
     }
     ascending "the biases" $biases V
-    set area 0.0
-    foreach v0 [lrange $biases 0 end-1] v1 [lrange $biases 1 end] \
-            c0 [lrange $capacitances 0 end-1] c1 [lrange $capacitances 1 end] {
-        set area [expr {$area + 0.5 * ($c0 + $c1) * ($v1 - $v0)}]
-    }
-    return [expr {$area / ([lindex $biases end] - [lindex $biases 0])}]
+    set low [lindex $biases 0]
+    set high [lindex $biases end]
+    return [expr {[kopje::arcs::integral $biases $capacitances $low $high] / ($high - $low)}]
 }
 
 proc kopje::vt::agree {first second limit} {
