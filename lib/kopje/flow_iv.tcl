@@ -761,8 +761,7 @@ proc kopje::flow::ibis_model {pad model family} {
     return [dict create model $model_data lines $lines timing_lines [dict get $timing lines] \
         shortfalls $shortfalls \
         figures [dict create limit $limit sum [dict get $sum ratio ratio] vinl $vinl vinh $vinh \
-            rate [dict get [lindex [dict get $result runs $vinh_corner] 1] rate] \
-            timing [dict get $timing figures]]]
+            rate [dict get [lindex [dict get $result runs $vinh_corner] 1] rate]]]
 }
 
 # The IBIS file of every family, read back through our own reader, with

@@ -510,8 +510,7 @@ proc kopje::flow::vt_model {pad model family columns corners fines} {
     lappend comments [format "At %s C_comp is %.4f pF, and the kit's" $ccomp_kit_corner \
         [expr {$ours / 1e-12}]] [format "Liberty gives PAD %.4f pF." [expr {$kit / 1e-12}]]
     return [dict create c_comp [lmap column {typ min max} {format %.6g [dict get $ccomp $column]}] \
-        ramp $ramp waveforms $waveforms comments $comments lines $lines \
-        figures [dict create ccomp $ccomp kit $kit]]
+        ramp $ramp waveforms $waveforms comments $comments lines $lines]
 }
 
 # kopje check endpoint: the written file's waveforms and [Ramp] against
