@@ -20,7 +20,8 @@ views: setup
 check: setup
 	$(TCLSH) tests/all.tcl
 
-# the release run: the CI sample's load axis refined again (its grid is
+# the release run: the transient playback of the IBIS file's typ and max
+# columns (kopje views plays back min), the CI sample's load axis refined again (its grid is
 # committed under views/), the Liberty view at the kit comparison's other
 # shipped corners on the release grid with the lookup and three-state
 # checks that stand in for signoff there, the schematic's view at the CI
@@ -30,6 +31,7 @@ check: setup
 RELEASE_CORNERS = tt_tt_025C_1v80_3v30 ss_ss_100C_1v60_3v00 ff_ff_n40C_1v95_5v50
 
 release: views
+	$(TCLSH) bin/kopje playback $(PAD) --gate typ max
 	$(TCLSH) bin/kopje liberty $(PAD) ss_ss_100C_1v60_1v65 strong_fast refine
 	for corner in $(RELEASE_CORNERS); do \
 		$(TCLSH) bin/kopje liberty $(PAD) $$corner strong_fast release || exit 1; \

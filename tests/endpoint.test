@@ -526,5 +526,104 @@ test endpoint-7.9 {a garbled waveform row fails in the reader} -body {
     string map [list "$scratch/" ""] $message
 } -match glob -result {ibis: garbled.ibs line 64: *"O.6" is not a number}
 
+# columns left out after a playback miss
+
+# the case's waveforms and [Ramp] with every min value NA
+proc min_left_out {} {
+    set na_waveforms [lmap waveform $::waveforms {
+        dict replace $waveform rows [lmap row [dict get $waveform rows] {lreplace $row 2 2 NA}]
+    }]
+    set na_ramp $::ramp
+    foreach key {dv_dt_r dv_dt_f} {
+        dict set na_ramp $key [lreplace [dict get $::ramp $key] 1 1 NA]
+    }
+    return [list $na_waveforms $na_ramp]
+}
+
+proc checked_left {data left_out} {
+    kopje::endpoint::check $data drive $::corners $left_out
+}
+
+test endpoint-8.1 {a left-out min column that is NA passes, and only typ and max are judged} -body {
+    lassign [min_left_out] na_waveforms na_ramp
+    set result [checked_left [model_with waveforms $na_waveforms ramp $na_ramp] min]
+    set full [lmap row [dict get [checked $data] rows] {
+        if {[dict get $row column] eq "min"} continue
+        set row
+    }]
+    list [llength [dict get $result rows]] [dict get $result misses] \
+        [lsort -unique [lmap row [dict get $result rows] {dict get $row column}]] \
+        [expr {[dict get $result rows] eq $full}]
+} -result {24 0 {max typ} 1}
+
+test endpoint-8.2 {one min waveform value written in a left-out column fails} -body {
+    lassign [min_left_out] na_waveforms na_ramp
+    set found {}
+    foreach index {3 0} row {2 end} {
+        set waveform [lindex $na_waveforms $index]
+        set rows [dict get $waveform rows]
+        lset rows $row 2 [lindex [dict get [lindex $waveforms $index] rows] $row 2]
+        dict set waveform rows $rows
+        catch {checked_left [model_with waveforms [lreplace $na_waveforms $index $index $waveform] \
+            ramp $na_ramp] min} message
+        lappend found $message
+    }
+    join $found \n
+} -result {endpoint: the min column of [Falling Waveform] 2 of model drive is written at 5e-10 s, and the column is left out
+endpoint: the min column of [Rising Waveform] 1 of model drive is written at 2e-9 s, and the column is left out}
+
+test endpoint-8.3 {a min [Ramp] entry written in a left-out column fails} -body {
+    lassign [min_left_out] na_waveforms na_ramp
+    set found {}
+    foreach key {dv_dt_f dv_dt_r} {
+        set written_ramp [dict replace $na_ramp $key [dict get $ramp $key]]
+        catch {checked_left [model_with waveforms $na_waveforms ramp $written_ramp] min} message
+        lappend found $message
+    }
+    join $found \n
+} -result {endpoint: dV/dt_f of model drive, min column is written, and the column is left out
+endpoint: dV/dt_r of model drive, min column is written, and the column is left out}
+
+test endpoint-8.4 {an unknown column left out fails} -body {
+    checked_left $data {min slow}
+} -returnCodes error -result {endpoint: unknown column "slow" (the columns are typ, min and max)}
+
+test endpoint-8.5 {an NA in a column that is not left out still fails} -body {
+    lassign [min_left_out] na_waveforms na_ramp
+    set waveform [lindex $na_waveforms 2]
+    set rows [dict get $waveform rows]
+    lset rows 2 3 NA
+    dict set waveform rows $rows
+    set broken_ramp [dict replace $na_ramp dv_dt_r [lreplace [dict get $na_ramp dv_dt_r] 2 2 NA]]
+    list [catch {checked_left [model_with waveforms [lreplace $na_waveforms 2 2 $waveform] ramp $na_ramp] \
+            min} message] $message \
+        [catch {checked_left [model_with waveforms $na_waveforms ramp $broken_ramp] min} message] $message
+} -result {1 {endpoint: the max column of [Falling Waveform] 1 of model drive is NA at 5e-10 s} 1 {endpoint: dV/dt_r of model drive, max column is NA}}
+
+test endpoint-8.6 {a miss in a judged column stands with min left out} -body {
+    lassign [min_left_out] na_waveforms na_ramp
+    set rows [dict get $tables Pulldown]
+    foreach index {0 1 2 3} {
+        lset rows $index 1 [expr {2 * [lindex $rows $index 1]}]
+    }
+    misses [checked_left [model_with waveforms $na_waveforms ramp $na_ramp {tables Pulldown rows} $rows] min]
+} -result {{rising 1.8 typ first} {falling 1.8 typ last} {falling 1.8 typ ramp_dv}}
+
+test endpoint-8.7 {a file with the min column left out passes with min left out, and fails without} -body {
+    lassign [min_left_out] na_waveforms na_ramp
+    set read_back [written left_min [list waveforms $na_waveforms ramp $na_ramp]]
+    set result [checked_left $read_back min]
+    list [llength [dict get $result rows]] [dict get $result misses] \
+        [catch {checked $read_back} message] $message
+} -result {24 0 1 {endpoint: the min column of [Rising Waveform] 1 of model drive is NA at 0 s}}
+
+test endpoint-8.8 {every column left out leaves nothing to judge, and fails} -body {
+    set na_waveforms [lmap waveform $waveforms {
+        dict replace $waveform rows [lmap row [dict get $waveform rows] {list [lindex $row 0] NA NA NA}]
+    }]
+    set na_ramp [dict replace $ramp dv_dt_r {NA NA NA} dv_dt_f {NA NA NA}]
+    checked_left [model_with waveforms $na_waveforms ramp $na_ramp] {typ min max}
+} -returnCodes error -result {endpoint: no comparisons to pick the worst of}
+
 file delete -force $scratch
 cleanupTests

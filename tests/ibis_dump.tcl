@@ -97,6 +97,7 @@ foreach model [dict get $data models] {
         name [json::write string [dict get $model name]] \
         vinl [optional $model vinl] \
         vinh [optional $model vinh] \
+        vmeas [optional $model vmeas] \
         c_comp [optional $model c_comp] \
         temperature_range [optional $model temperature_range] \
         voltage_range [optional $model voltage_range] \

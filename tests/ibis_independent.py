@@ -151,7 +151,7 @@ def read_dump(path):
         if model["name"] in names:
             raise Failure(f"{where} is given twice")
         names.add(model["name"])
-        for key in ("vinl", "vinh"):
+        for key in ("vinl", "vinh", "vmeas"):
             if key not in model or not (model[key] is None or is_number(model[key])):
                 raise Failure(f"{where} has no {key} figure")
         for key in ("c_comp", "temperature_range", "voltage_range"):
@@ -288,7 +288,7 @@ class Comparison:
 
     def model(self, ours, theirs):
         name = ours["name"]
-        for key, attribute in (("vinl", "Vinl"), ("vinh", "Vinh")):
+        for key, attribute in (("vinl", "Vinl"), ("vinh", "Vinh"), ("vmeas", "Vmeas")):
             self.present(f"{name} {attribute}", ours[key], getattr(theirs, key))
 
         # ecdtools 0.7.0 stores the third [Temperature Range] column (max) as

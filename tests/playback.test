@@ -388,5 +388,549 @@ test playback-6.5 {every deck of the runs keeps its lines within 80 characters} 
     }
 } -result {0 0 0}
 
-file delete -force [file join [configure -tmpdir] playback]
+# transient playback
+
+source [file join $cases transient.tcl]
+
+# loads
+
+test playback-7.1 {a capacitor with and without its unit, and a line} -body {
+    lmap text {5p 33pF 50,1n,5p} {kopje::playback::load_parse $text}
+} -result {{kind capacitor capacitance 5e-12 name {5 pF} key 5pF} {kind capacitor capacitance 3.3e-11 name {33 pF} key 33pF} {kind line impedance 50.0 delay 1e-9 capacitance 5e-12 name {50 ohm line, 1 ns, into 5 pF} key 50ohm_1ns_5pF}}
+
+test playback-7.2 {a garbled capacitance fails} -body {
+    kopje::playback::load_parse 5q
+} -returnCodes error -result {playback: the load's capacitance "5q" is not a positive number (a load is a capacitor, 33p, or a line's impedance, delay and far-end capacitor, 50,1n,5p)}
+
+test playback-7.3 {a garbled line delay fails} -body {
+    kopje::playback::load_parse 50,1x,5p
+} -returnCodes error -result {playback: the load's delay "1x" is not a positive number (a load is a capacitor, 33p, or a line's impedance, delay and far-end capacitor, 50,1n,5p)}
+
+test playback-7.4 {a zero capacitor and a zero delay fail} -body {
+    lmap text {0 50,0,5p} {
+        list [catch {kopje::playback::load_parse $text} message] $message
+    }
+} -result {{1 {playback: the load's capacitance "0" is not a positive number (a load is a capacitor, 33p, or a line's impedance, delay and far-end capacitor, 50,1n,5p)}} {1 {playback: the load's delay "0" is not a positive number (a load is a capacitor, 33p, or a line's impedance, delay and far-end capacitor, 50,1n,5p)}}}
+
+test playback-7.5 {two words and no word are not a load} -body {
+    lmap text {50,5p ""} {
+        list [catch {kopje::playback::load_parse $text} message] $message
+    }
+} -result {{1 {playback: "50,5p" is not a load (a capacitor, 33p, or a line's impedance, delay and far-end capacitor, 50,1n,5p)}} {1 {playback: "" is not a load (a capacitor, 33p, or a line's impedance, delay and far-end capacitor, 50,1n,5p)}}}
+
+# first crossings
+
+test playback-8.1 {a rising and a falling crossing between samples, at a sample, already past and never} -body {
+    set times {0.0 1.0 2.0 3.0}
+    list [kopje::playback::first_crossing $times {0.0 0.2 1.0 1.8} 0.6 1] \
+        [kopje::playback::first_crossing $times {1.8 1.7 0.5 0.0} 0.8 -1] \
+        [kopje::playback::first_crossing $times {0.0 0.2 1.0 1.8} 1.0 1] \
+        [kopje::playback::first_crossing $times {0.9 0.2 1.0 1.8} 0.6 1] \
+        [kopje::playback::first_crossing $times {0.0 0.2 1.0 1.7} 1.8 1]
+} -result {1.5 1.75 2.0 0.0 {}}
+
+# edge figures on synthetic edges
+
+set transient_levels {Vinl 0.54 Vmeas 0.9 Vinh 1.26}
+
+# a waveform from time (ns) and volts pairs
+proc wave {pairs} {
+    set times {}
+    set values {}
+    foreach {time volts} $pairs {
+        lappend times [expr {$time * 1e-9}]
+        lappend values $volts
+    }
+    return [list $times $values]
+}
+
+# A straight rising line from 0 V at DELAY ns to 1.8 V at SLOPE V/ns,
+# then flat to 20 ns
+proc ramp {delay slope} {
+    return [wave [list 0 0.0 $delay 0.0 [expr {$delay + 1.8 / $slope}] 1.8 20 1.8]]
+}
+
+proc later {wave nanoseconds} {
+    lassign $wave times values
+    return [list [lmap time $times {expr {$time + $nanoseconds * 1e-9}}] $values]
+}
+
+proc raised {wave volts} {
+    lassign $wave times values
+    return [list $times [lmap value $values {expr {$value + $volts}}]]
+}
+
+# the falling edge of a rising waveform
+proc mirror {wave} {
+    lassign $wave times values
+    return [list $times [lmap value $values {expr {1.8 - $value}}]]
+}
+
+proc figure {rows name} {
+    foreach row $rows {
+        if {[dict get $row figure] eq $name} {
+            return $row
+        }
+    }
+    error "no $name figure among the rows"
+}
+
+# whether a figure is judged, and its move against its bound
+proc judging {rows name} {
+    set row [figure $rows $name]
+    return [list [dict get $row judged] [format %.4f [expr {[dict get $row move] / [dict get $row bound]}]]]
+}
+
+# From 0 V at d ns and s V/ns, a level L is crossed at d + L/s. The 18 mV
+# shift moves it by 0.018/s, and half its bound is 0.025 (d + L/s), so the
+# move is R times half the bound where s = (0.72/R - L)/d. Vinl of a
+# rising edge and Vinh of a falling one lie 0.54 V from the start, and d
+# is 1 ns.
+proc limit_slope {share} {
+    expr {0.72 / $share - 0.54}
+}
+
+test playback-9.1 {rising Vinl moved by 0.99 of half its bound is judged and by 1.01 is not} -body {
+    lmap share {0.99 1.01} {
+        set transistor [ramp 1.0 [limit_slope $share]]
+        judging [kopje::playback::edge_figures $transistor [later $transistor 0.02] rising 1.8 \
+            $transient_levels] Vinl
+    }
+} -result {{1 0.4950} {0 0.5050}}
+
+test playback-9.2 {falling Vinh moved by 0.99 of half its bound is judged and by 1.01 is not} -body {
+    lmap share {0.99 1.01} {
+        set transistor [mirror [ramp 1.0 [limit_slope $share]]]
+        judging [kopje::playback::edge_figures $transistor [later $transistor 0.02] falling 1.8 \
+            $transient_levels] Vinh
+    }
+} -result {{1 0.4950} {0 0.5050}}
+
+test playback-9.3 {the 2 ps floor: a crossing near 30 ps moved by 0.99 ps is judged and by 1.01 ps is not} -body {
+    # 0.54 V at 0.018/0.99 V/ps is crossed at 29.7 ps, whose 5% is 1.485 ps
+    lmap move {0.99 1.01} {
+        set slope [expr {0.018 / $move * 1e3}]
+        set transistor [wave [list 0 0.0 [expr {1.8 / $slope}] 1.8 1 1.8]]
+        set row [figure [kopje::playback::edge_figures $transistor [later $transistor 0.0005] rising 1.8 \
+            $transient_levels] Vinl]
+        list [dict get $row judged] [format %.3g [dict get $row bound]] [format %.4g [dict get $row move]]
+    }
+} -result {{1 2e-12 9.9e-13} {0 2e-12 1.01e-12}}
+
+# A rise that slows to 0.075 V/ns around Vmeas. The shifted levels 0.882
+# and 0.918 V are crossed at 2.32 and 2.7232 ns, 0.2133 ns from the 2.5333
+# ns crossing, whose bound is 0.1267 ns. The least slope of the stretch is
+# between 0.89 and 0.905 V.
+set plateau_edge [wave {0 0.0 1 0.0 1.5 0.8 2.4 0.89 2.6 0.905 3.5 1.0 4 1.8 20 1.8}]
+
+proc plateau_row {transistor model edge} {
+    set row [figure [kopje::playback::edge_figures $transistor $model $edge 1.8 $::transient_levels] Vmeas]
+    dict with row {
+        list $judged [lmap time $stretch {format %.4f [expr {$time / 1e-9}]}] [format %.4f $plateau] \
+            [format %.4f $volts_error] [format %.3f $volts_bound] [format %.4f $ratio]
+    }
+}
+
+test playback-9.4 {a rising plateau: 35.9 mV from the transistor passes and 36.1 mV misses} -body {
+    lmap offset {0.0359 0.0361} {
+        plateau_row $plateau_edge [raised $plateau_edge $offset] rising
+    }
+} -result {{0 {2.3200 2.7232} 0.8975 0.0359 0.036 0.9972} {0 {2.3200 2.7232} 0.8975 0.0361 0.036 1.0028}}
+
+test playback-9.5 {a falling plateau: 35.9 mV from the transistor passes and 36.1 mV misses} -body {
+    lmap offset {0.0359 0.0361} {
+        plateau_row [mirror $plateau_edge] [raised [mirror $plateau_edge] -$offset] falling
+    }
+} -result {{0 {2.3200 2.7232} 0.9025 0.0359 0.036 0.9972} {0 {2.3200 2.7232} 0.9025 0.0361 0.036 1.0028}}
+
+test playback-9.6 {the judged crossings beside a plateau keep the time rule} -body {
+    lmap row [kopje::playback::edge_figures $plateau_edge [raised $plateau_edge 0.0361] rising 1.8 \
+            $transient_levels] {
+        list [dict get $row figure] [dict get $row judged]
+    }
+} -result {{Vinl 1} {Vmeas 0} {Vinh 1} {20-80 1}}
+
+# A rise from 0 V at 1 ns to 1.3 V at 1.5 ns, and on at s V/ns, has a 20%
+# to 80% time of 0.3615 + 0.14/s ns. Its 80% point moves by 0.018/s, so
+# the move is R times half the bound where s = (0.72/R - 0.14)/0.3615.
+test playback-9.7 {a 20% to 80% time whose 80% point moves by 0.99 of half its bound is judged and by 1.01 is not} -body {
+    lmap share {0.99 1.01} {
+        set slope [expr {(0.72 / $share - 0.14) / (0.5 - 0.36 / 2.6)}]
+        set transistor [wave [list 0 0.0 1 0.0 1.5 1.3 [expr {1.5 + 0.5 / $slope}] 1.8 20 1.8]]
+        judging [kopje::playback::edge_figures $transistor [later $transistor 0.01] rising 1.8 \
+            $transient_levels] 20-80
+    }
+} -result {{1 0.4950} {0 0.5050}}
+
+# Slow stretches at both 20% to 80% points: 0.12 V/ns around 0.36 V and
+# 0.1 V/ns around 1.44 V, whose shifted crossings lie from 1.45 to 1.75 ns
+# and from 2.52 to 2.88 ns
+set two_plateaus [wave {0 0.0 1 0.0 1.1 0.3 2.1 0.42 2.3 1.4 3.3 1.5 3.4 1.8 20 1.8}]
+
+# the model off by EARLY volts up to 2.1 ns and LATE volts after
+proc stepped {early late} {
+    lassign $::two_plateaus times values
+    list $times [lmap time $times value $values {
+        expr {$value + ($time <= 2.1e-9 ? $early : $late)}
+    }]
+}
+
+test playback-9.8 {a 20% to 80% time with both points on plateaus reports the worse, in both orders} -body {
+    lmap offsets {{0.02 0.03} {0.03 0.02}} {
+        set row [figure [kopje::playback::edge_figures $two_plateaus [stepped {*}$offsets] rising 1.8 \
+            $transient_levels] 20-80]
+        dict with row {
+            list $judged [lmap time $stretch {format %.4f [expr {$time / 1e-9}]}] [format %.4f $plateau] \
+                [format %.4f $volts_error] [format %.4f $ratio]
+        }
+    }
+} -result {{0 {2.5200 2.8800} 1.4400 0.0300 0.8333} {0 {1.4500 1.7500} 0.3600 0.0300 0.8333}}
+
+test playback-9.9 {a model that never leaves 0 V misses every crossing, each marked as never crossed} -body {
+    set transistor [ramp 1.0 0.6]
+    lmap row [lrange [kopje::playback::edge_figures $transistor [wave {0 0.0 20 0.0}] rising 1.8 \
+            $transient_levels] 0 2] {
+        list [dict get $row figure] [dict get $row crossed] [format %.1f [expr {[dict get $row model] / 1e-9}]] \
+            [expr {[dict get $row ratio] > 1}]
+    }
+} -result {{Vinl 0 20.0 1} {Vmeas 0 20.0 1} {Vinh 0 20.0 1}}
+
+test playback-9.10 {a model that never leaves 0 V has no 20% to 80% time and misses it} -body {
+    set row [figure [kopje::playback::edge_figures [ramp 1.0 0.6] [wave {0 0.0 20 0.0}] rising 1.8 \
+        $transient_levels] 20-80]
+    list [dict get $row crossed] [expr {[dict get $row ratio] > 1}]
+} -result {0 1}
+
+# garbled inputs of edge_figures
+
+proc figures_of {transistor model} {
+    kopje::playback::edge_figures $transistor $model rising 1.8 $::transient_levels
+}
+
+test playback-10.1 {transistor times that do not increase fail} -body {
+    figures_of {{0 1e-9 1e-9 2e-9} {0.0 0.0 1.0 1.8}} [ramp 1.0 1.0]
+} -returnCodes error -result {playback: the transistor waveform: the times do not increase (1e-09 s then 1e-09 s)}
+
+test playback-10.2 {a model voltage that is not a number fails} -body {
+    figures_of [ramp 1.0 1.0] {{0 1e-9 2e-9} {0.0 0.9x 1.8}}
+} -returnCodes error -result {playback: the model waveform: "0.9x" in model voltages is not a number}
+
+test playback-10.3 {a NaN in the transistor voltages fails} -body {
+    figures_of {{0 1e-9 2e-9} {0.0 NaN 1.8}} [ramp 1.0 1.0]
+} -returnCodes error -result {playback: the transistor waveform: "NaN" in transistor voltages is not a number}
+
+test playback-10.4 {fewer voltages than times fail} -body {
+    figures_of {{0 1e-9 2e-9 3e-9} {0.0 0.9 1.8}} [ramp 1.0 1.0]
+} -returnCodes error -result {playback: the transistor waveform: 3 transistor voltages for 4 times}
+
+test playback-10.5 {a missing model waveform fails} -body {
+    figures_of [ramp 1.0 1.0] {}
+} -returnCodes error -result {playback: the model waveform is not times and values}
+
+test playback-10.6 {a single-sample waveform fails} -body {
+    figures_of [ramp 1.0 1.0] {{0} {0.0}}
+} -returnCodes error -result {playback: the model waveform: a waveform needs at least two samples, not 1}
+
+test playback-10.7 {a transistor waveform that never reaches Vinh fails} -body {
+    figures_of [wave {0 0.0 1 0.0 2 1.2 20 1.2}] [ramp 1.0 1.0]
+} -returnCodes error -result {playback: the transistor waveform of the rising edge never crosses Vinh (1.2600 V)}
+
+test playback-10.8 {a missing level fails} -body {
+    kopje::playback::edge_figures [ramp 1.0 1.0] [ramp 1.0 1.0] rising 1.8 {Vinl 0.54 Vmeas 0.9}
+} -returnCodes error -result {playback: no Vinh given}
+
+test playback-10.9 {an unknown edge fails} -body {
+    kopje::playback::edge_figures [ramp 1.0 1.0] [ramp 1.0 1.0] up 1.8 $transient_levels
+} -returnCodes error -result {playback: unknown edge "up" (rising or falling)}
+
+test playback-10.10 {a VDDIO of zero fails} -body {
+    kopje::playback::edge_figures [ramp 1.0 1.0] [ramp 1.0 1.0] rising 0 $transient_levels
+} -returnCodes error -match glob -result {playback: VDDIO must be positive*}
+
+# judging the figures
+
+proc figure_row {figure ratio load args} {
+    dict merge [dict create load $load edge rising node pad figure $figure judged 1 ratio $ratio \
+        transistor 1e-9 model 1e-9 bound 5e-11] [dict create {*}$args]
+}
+
+proc worst_of {rows} {
+    set judged [kopje::playback::judge $rows]
+    lmap kind {crossing transition} {
+        set row [dict get $judged worst $kind]
+        list [dict get $row figure] [dict get $row load] [dict get $judged ratios $kind]
+    }
+}
+
+set unequal [list [figure_row Vmeas 0.4 {5 pF}] [figure_row Vinh 0.7 {33 pF}] \
+    [figure_row 20-80 0.9 {5 pF}] [figure_row 20-80 0.3 {33 pF}]]
+
+test playback-11.1 {the worst crossing and the worst 20% to 80% time, in both orders} -body {
+    list [worst_of $unequal] [worst_of [lreverse $unequal]]
+} -result {{{Vinh {33 pF} 0.7} {20-80 {5 pF} 0.9}} {{Vinh {33 pF} 0.7} {20-80 {5 pF} 0.9}}}
+
+test playback-11.2 {a ratio of exactly 1 passes and one just past misses} -body {
+    set judged [kopje::playback::judge [list [figure_row Vinl 1.0 {5 pF}] [figure_row Vmeas 1.001 {5 pF}] \
+        [figure_row 20-80 0.2 {5 pF}]]]
+    lmap row [dict get $judged misses] {dict get $row figure}
+} -result {Vmeas}
+
+test playback-11.3 {not-judged figures are listed whether they pass or miss} -body {
+    set judged [kopje::playback::judge [list [figure_row Vinl 0.5 {5 pF} judged 0] \
+        [figure_row Vmeas 1.5 {5 pF} judged 0] [figure_row 20-80 0.2 {5 pF}]]]
+    list [lmap row [dict get $judged not_judged] {dict get $row figure}] \
+        [lmap row [dict get $judged misses] {dict get $row figure}]
+} -result {{Vinl Vmeas} Vmeas}
+
+test playback-11.4 {a garbled ratio fails} -body {
+    kopje::playback::judge [lreplace $unequal 1 1 [figure_row Vinh 0.7x {33 pF}]]
+} -returnCodes error -result {playback: the ratio "0.7x" of a figure is not a number of at least zero}
+
+test playback-11.5 {a NaN ratio fails} -body {
+    kopje::playback::judge [lreplace $unequal 1 1 [figure_row Vinh NaN {33 pF}]]
+} -returnCodes error -result {playback: the ratio "NaN" of a figure is not a number of at least zero}
+
+test playback-11.6 {a negative ratio fails} -body {
+    kopje::playback::judge [lreplace $unequal 1 1 [figure_row Vinh -0.7 {33 pF}]]
+} -returnCodes error -result {playback: the ratio "-0.7" of a figure is not a number of at least zero}
+
+test playback-11.7 {an empty list fails} -body {
+    kopje::playback::judge {}
+} -returnCodes error -result {playback: no figures to judge}
+
+test playback-11.8 {rows without a 20% to 80% time fail} -body {
+    kopje::playback::judge [lrange $unequal 0 1]
+} -returnCodes error -result {playback: the figures hold no 20% to 80% time}
+
+test playback-11.9 {rows without a crossing fail} -body {
+    kopje::playback::judge [lrange $unequal 2 3]
+} -returnCodes error -result {playback: the figures hold no threshold crossing}
+
+test playback-11.10 {a row without its node fails} -body {
+    kopje::playback::judge [lreplace $unequal 0 0 [dict remove [lindex $unequal 0] node]]
+} -returnCodes error -result {playback: a figure lacks its node}
+
+# report
+
+# Rising on 33 pF at the pad: the plateau edge with the model 36.1 mV
+# high. Falling on the line at the far end: from 1.8 V at 1 ns, the
+# transistor at 0.6 V/ns and the model at 0.5 V/ns, so Vmeas is crossed at
+# 2.5 and 2.8 ns (bound 0.125 ns) and the 20% to 80% times are 1.8 and
+# 2.16 ns (bound 0.09 ns).
+proc report_rows {} {
+    set rows {}
+    foreach transistor [list $::plateau_edge [mirror [ramp 1.0 0.6]]] \
+            model [list [raised $::plateau_edge 0.0361] [mirror [ramp 1.0 0.5]]] \
+            edge {rising falling} load {{33 pF} {50 ohm line, 1 ns, into 5 pF}} node {pad far} {
+        foreach row [kopje::playback::edge_figures $transistor $model $edge 1.8 $::transient_levels] {
+            lappend rows [dict merge $row [dict create load $load edge $edge node $node]]
+        }
+    }
+    return $rows
+}
+
+proc report_lines {} {
+    kopje::playback::transient_report [kopje::playback::judge [report_rows]] gpiov2 ss_ss_100C_1v60_1v65
+}
+
+test playback-12.1 {a miss line names the pad, corner, edge, load and node} -body {
+    lsearch -all -inline -glob [report_lines] {playback miss:*Vmeas*}
+} -result {{playback miss: pad gpiov2, corner ss_ss_100C_1v60_1v65, rising edge, 33 pF, pad, Vmeas crossing not judged: a 1% of VDDIO shift moves it by 0.2133 ns, plateau at 0.8975 V from 2.320 ns to 2.723 ns, where the model differs by up to 36.10 mV (bound 36.00 mV)} {playback miss: pad gpiov2, corner ss_ss_100C_1v60_1v65, falling edge, 50 ohm line, 1 ns, into 5 pF, far end, Vmeas crossing: transistor 2.5000 ns, model 2.8000 ns, error +0.3000 ns (+12.00%), bound 0.1250 ns}}
+
+test playback-12.2 {a not-judged line names the pad, corner, edge, load and node} -body {
+    lsearch -all -inline -glob [report_lines] {playback not judged:*}
+} -result {{playback not judged: pad gpiov2, corner ss_ss_100C_1v60_1v65, rising edge, 33 pF, pad, Vmeas crossing not judged: a 1% of VDDIO shift moves it by 0.2133 ns, plateau at 0.8975 V from 2.320 ns to 2.723 ns, where the model differs by up to 36.10 mV (bound 36.00 mV)}}
+
+test playback-12.3 {the summary, the worst figures and signoff's figures} -body {
+    join [lrange [report_lines] end-7 end] \n
+} -result {playback: pad gpiov2, corner ss_ss_100C_1v60_1v65, 8 figures, 7 judged, 1 not judged, 5 misses
+worst crossing: pad gpiov2, corner ss_ss_100C_1v60_1v65, falling edge, 50 ohm line, 1 ns, into 5 pF, far end, Vinl crossing: transistor 3.1000 ns, model 3.5200 ns, error +0.4200 ns (+13.55%), bound 0.1550 ns
+worst transition: pad gpiov2, corner ss_ss_100C_1v60_1v65, falling edge, 50 ohm line, 1 ns, into 5 pF, far end, 20% to 80% time: transistor 1.8000 ns, model 2.1600 ns, error +0.3600 ns (+20.00%), bound 0.0900 ns
+playback_crossing_worst_ratio = 2.7097
+playback_transition_worst_ratio = 4.0000
+playback_crossings = 6
+playback_crossings_not_judged = 1
+playback_misses = 5}
+
+test playback-12.4 {the table holds one row a figure after its header} -body {
+    set lines [report_lines]
+    list [lsearch -exact $lines ""] [lindex $lines 0] [lindex $lines 2]
+} -result {9 {edge     load                         node figure  judged transistor_ns    model_ns  error_ns  bound_ns   ratio} {rising   33 pF                        pad  Vmeas       no      2.5333      2.1390   -0.3943    0.1267   1.003}}
+
+test playback-12.5 {a judged playback without its not-judged list fails} -body {
+    kopje::playback::transient_report [dict remove [kopje::playback::judge [report_rows]] not_judged] gpiov2 tt
+} -returnCodes error -result {playback: the judged playback lacks not_judged}
+
+# transient decks
+
+set transient_model [dict create tables [dict map {name rows} $tables {dict create rows $rows}]]
+set transient_plan {rise 1e-9 fall 5e-9 stop 7e-9 step 5e-12 max_step 5e-11}
+set transient_fields [dict replace $fields TITLE "synthetic model playback, tt 25C, typ column"]
+
+proc transient_deck {load} {
+    global transient_fields transient_model rising_coefficients falling_coefficients transient_plan
+    kopje::playback::transient_deck $transient_fields $transient_model typ $rising_coefficients \
+        $falling_coefficients [kopje::playback::load_parse $load] $transient_plan
+}
+
+proc coefficient {name} {
+    global rising_coefficients falling_coefficients
+    kopje::playback::coefficient_source $name $rising_coefficients $falling_coefficients $name 1e-9 5e-9
+}
+
+# a table on a node, scaled as transient_deck scales it
+proc scaled_table {name scale node} {
+    set text [kopje::playback::table_source $name [dict get $::tables $name] typ 1.8 $node]
+    regsub {i = pwl\(} $text "i = v($scale) * pwl("
+}
+
+test playback-13.1 {the deck holds both coefficient sources and the tables scaled by them on the die} -body {
+    set deck [transient_deck 5p]
+    list [lindex [split $deck \n] 0] \
+        [expr {[string first [coefficient ku] $deck] >= 0}] [expr {[string first [coefficient kd] $deck] >= 0}] \
+        [expr {[string first [scaled_table Pullup ku die] $deck] >= 0}] \
+        [expr {[string first [scaled_table Pulldown kd die] $deck] >= 0}] \
+        [regexp -all -inline -line {^b\S+ die 0 i = .*$} $deck] \
+        [regexp -all -inline -line {^c\S+ .*$} $deck] [regexp -inline -line {^wrdata .*$} $deck] \
+        [llength [long_lines $deck]]
+} -result {{* synthetic model playback, tt 25C, typ column} 1 1 1 1 {{bpullupdie die 0 i = v(ku) * pwl(1.8 - v(die),} {bpulldowndie die 0 i = v(kd) * pwl(v(die),} {bgndclampdie die 0 i = pwl(v(die),} {bpowerclampdie die 0 i = pwl(1.8 - v(die),}} {{ccomp die 0 2e-12} {cload die 0 5e-12}} {{wrdata playback.txt v(die)}} 0}
+
+test playback-13.2 {the coefficients run from the rising edge's first value through both edges} -body {
+    coefficient kd
+} -result {vkd kd 0 pwl(
++ 0 0.98 1e-09 0.98 1.3e-09 0.55 1.6e-09 0.1 2e-09 0.01 5e-09 0.03
++ 5.2e-09 0.15 5.5e-09 0.6 5.9e-09 0.97)}
+
+test playback-13.3 {a line load records the far end as well} -body {
+    set deck [transient_deck 50,1n,5p]
+    list [regexp -all -inline -line {^(?:tline|cfar|cload) .*$} $deck] [regexp -inline -line {^wrdata .*$} $deck]
+} -result {{{tline die 0 far 0 z0=50 td=1e-09} {cfar far 0 5e-12}} {{wrdata playback.txt v(die) v(far)}}}
+
+test playback-13.4 {rising coefficients that run past the falling instant fail} -body {
+    kopje::playback::coefficient_source ku $rising_coefficients $falling_coefficients ku 1e-9 1.8e-9
+} -returnCodes error -result {playback: the ku breakpoints do not increase at 1.8e-09 s; the rising coefficients must end before the falling edge starts}
+
+test playback-13.5 {a plan without its maximum step fails} -body {
+    kopje::playback::transient_deck $transient_fields $transient_model typ $rising_coefficients \
+        $falling_coefficients [kopje::playback::load_parse 5p] [dict remove $transient_plan max_step]
+} -returnCodes error -result {playback: the plan lacks max_step}
+
+test playback-13.6 {coefficients of two columns fail} -body {
+    kopje::playback::transient_deck $transient_fields $transient_model typ $rising_coefficients \
+        [dict replace $falling_coefficients vcc 1.65] [kopje::playback::load_parse 5p] $transient_plan
+} -returnCodes error -result {playback: the rising and falling coefficients are of different columns}
+
+# played back in ngspice
+
+# Two read instants: 1.42 ns, in the middle interval of the rising
+# coefficients, and 5.77 ns, in the last interval of the falling ones. The
+# pullup is read at 2.5 V below Vcc (its node at -0.7 V) and the pulldown
+# at 2.9 V, both between their last two rows.
+set read_times {1.42e-9 5.77e-9}
+
+proc interpolation_deck {} {
+    global fields
+    return [join [list \
+        "* coefficient and table interpolation, tt 25C, VDDIO 1.80" \
+        ".temp [dict get $fields TEMP]" \
+        ".option [dict get $fields SOLVER]" \
+        [coefficient ku] [coefficient kd] \
+        [scaled_table Pullup ku up] [scaled_table Pulldown kd down] \
+        "vup up 0 -0.7" \
+        "vdown down 0 2.9" \
+        "" \
+        "* corners at both read instants, so that ngspice puts a time point on each" \
+        "vmark mark 0 pwl(0 0 1.42e-9 0 5.77e-9 1 7e-9 1)" \
+        "" \
+        "* table interpolation tran stop=7e-9" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_vecnames" \
+        "set wr_singlescale" \
+        "tran 1e-11 7e-9 0 5e-11" \
+        "wrdata interpolation.txt i(vup) i(vdown)" \
+        ".endc" \
+        ".end"] \n]
+}
+
+proc discharge_deck {} {
+    global fields discharge_tables discharge_rising discharge_falling discharge_load
+    set model [dict create tables [dict map {name rows} $discharge_tables {dict create rows $rows}]]
+    kopje::playback::transient_deck [dict replace $fields TITLE "discharge playback, tt 25C, typ column"] \
+        $model typ $discharge_rising $discharge_falling [kopje::playback::load_parse $discharge_load] \
+        {rise 1e-9 fall 5e-9 stop 15e-9 step 5e-13 max_step 5e-12}
+}
+
+# Both decks run once, in one pool on a fresh root so that ngspice runs
+# every time
+proc transient_run {name} {
+    global transient_runs fields
+    if {![info exists transient_runs]} {
+        set root [file join [configure -tmpdir] playback_transient]
+        file delete -force $root
+        kopje::pool::init -root $root -progress 0
+        set jobs [dict create]
+        foreach label {interpolation discharge} {
+            dict set jobs $label [kopje::pool::submit [${label}_deck] -temp [dict get $fields TEMP] \
+                -label playback_$label]
+        }
+        kopje::pool::wait {*}[dict values $jobs]
+        set transient_runs [dict create]
+        dict for {label id} $jobs {
+            set result [kopje::pool::result $id]
+            if {[dict get $result status] ne "ok"} {
+                error [dict get $result message]
+            }
+            dict set transient_runs $label [kopje::spiceout::read_table \
+                [lindex [dict values [dict get $result tables]] 0]]
+        }
+    }
+    return [dict get $transient_runs $name]
+}
+
+test playback-14.1 {ngspice multiplies the coefficient and the table interpolation as by hand, within 1e-6} -body {
+    # Ku 0.35 to 0.85 and Kd 0.55 to 0.1 at 0.4 of 1.3 to 1.6 ns; Ku 0.3
+    # to 0.04 and Kd 0.6 to 0.97 at 0.675 of 5.5 to 5.9 ns
+    set hand [dict create]
+    foreach time $read_times ku [list [line 1.3 0.35 1.6 0.85 1.42] [line 5.5 0.3 5.9 0.04 5.77]] \
+            kd [list [line 1.3 0.55 1.6 0.1 1.42] [line 5.5 0.6 5.9 0.97 5.77]] {
+        dict set hand $time [list [expr {$ku * [line 1.8 -0.028 3.6 -0.0352 2.5]}] \
+            [expr {$kd * [line 1.8 0.035 3.6 0.041 2.9]}]]
+    }
+    set table [transient_run interpolation]
+    set times [kopje::spiceout::column $table time]
+    set off {}
+    foreach time $read_times {
+        set index [lsearch -exact -real $times $time]
+        if {$index < 0} {
+            lappend off [list $time "no time point"]
+            continue
+        }
+        # each meter carries the table current out of its node
+        foreach meter {i(vup) i(vdown)} wanted [dict get $hand $time] {
+            set current [expr {-[lindex [kopje::spiceout::column $table $meter] $index]}]
+            if {abs($current - $wanted) > 1e-6 * abs($wanted)} {
+                lappend off [list $time $meter $current $wanted]
+            }
+        }
+    }
+    set off
+} -result {}
+
+test playback-14.2 {the rendered deck discharges through Rd (C_comp + C_load), within 1%} -body {
+    # Vmeas is crossed 40 ohm x 36 pF x ln 2 = 0.99813 ns after the step.
+    # The run gives 0.99862 ns, 0.05% late, about half the 1 ps that Kd
+    # takes to rise.
+    set table [transient_run discharge]
+    lassign [kopje::playback::stretch [kopje::spiceout::column $table time] \
+        [kopje::spiceout::column $table v(die)] 5e-9 15e-9] times values
+    set times [lmap time $times {expr {$time - 5e-9}}]
+    set crossing [kopje::playback::first_crossing $times $values 0.9 -1]
+    set hand [expr {$discharge_resistance * (3e-12 + 33e-12) * log(1.8 / 0.9)}]
+    list [format %.4f [lindex $values 0]] [format %.5f [expr {$hand / 1e-9}]] \
+        [expr {$crossing eq "" ? "never crossed" :
+            abs($crossing - $hand) <= 0.01 * $hand ? "within 1%" : "crossed at $crossing s"}]
+} -result {1.8000 0.99813 {within 1%}}
+
+file delete -force [file join [configure -tmpdir] playback] [file join [configure -tmpdir] playback_transient]
 cleanupTests

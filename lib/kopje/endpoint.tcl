@@ -269,6 +269,20 @@ proc kopje::endpoint::waveform_column {waveform column where} {
     return [list $times $values]
 }
 
+# A left-out column must be NA in every row
+proc kopje::endpoint::left_out_column {waveform column where} {
+    set index [column_index $column]
+    if {![dict exists $waveform rows]} {
+        error "endpoint: $where has no rows"
+    }
+    foreach row [dict get $waveform rows] {
+        if {[lindex $row $index] ne "NA"} {
+            error "endpoint: the $column column of $where is written at [lindex $row 0] s,\
+                and the column is left out"
+        }
+    }
+}
+
 # Both states of one load line, each solved once
 proc kopje::endpoint::levels {solvedVar tables supplies what column v_fixture r_fixture} {
     upvar 1 $solvedVar solved
@@ -323,7 +337,9 @@ proc kopje::endpoint::worst {rows} {
     return $worst
 }
 
-proc kopje::endpoint::check {data model_name corners} {
+# LEFT_OUT names the columns whose waveforms and [Ramp] entries the file
+# leaves out (NA) after a playback miss; those must be NA, and are skipped.
+proc kopje::endpoint::check {data model_name corners {left_out {}}} {
     variable keywords
     variable ramp_span
     variable match_volts
@@ -340,6 +356,9 @@ proc kopje::endpoint::check {data model_name corners} {
         if {![dict exists $corners $column]} {
             error "endpoint: the corners name no $column column"
         }
+    }
+    foreach column $left_out {
+        column_index $column
     }
     if {![is_dict $data] || ![dict exists $data models]} {
         error "endpoint: the IBIS data holds no models"
@@ -412,6 +431,10 @@ proc kopje::endpoint::check {data model_name corners} {
         }
         set fixtures {}
         foreach column {typ min max} {
+            if {$column in $left_out} {
+                left_out_column $waveform $column $where
+                continue
+            }
             set v_fixture [fixture_volts $waveform $column $where]
             dict set fixtures $column $v_fixture
             lassign [waveform_column $waveform $column $where] times values
@@ -454,6 +477,12 @@ proc kopje::endpoint::check {data model_name corners} {
         }
         foreach column {typ min max} entry $entries {
             set where "$shown of $what, $column column"
+            if {$column in $left_out} {
+                if {$entry ne "NA"} {
+                    error "endpoint: $where is written, and the column is left out"
+                }
+                continue
+            }
             if {$entry eq "NA"} {
                 error "endpoint: $where is NA"
             }

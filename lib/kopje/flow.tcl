@@ -809,7 +809,8 @@ proc kopje::flow::report {pad corner model farads points runs grid pad_figures {
 }
 
 # The main job on a pad: its prepared netlist, corner table, the CI
-# sample's Liberty view and the IBIS file. The I-V, waveform and C_comp
+# sample's Liberty view and the IBIS file, written after the transient
+# playback of its min column. The I-V, waveform and C_comp
 # decks are queued before the Liberty runs, so the two workers share them.
 proc kopje::flow::views {pad} {
     corners $pad
@@ -818,6 +819,7 @@ proc kopje::flow::views {pad} {
     vt_submit $pad strong_fast 1v8
     liberty $pad ss_ss_100C_1v60_1v65 strong_fast ci
     ibis $pad
+    playback_gate $pad strong_fast 1v8 $kopje::flow::playback_columns
 }
 
 # what a check of a built view needs: its corner, header, files and ports
@@ -1344,3 +1346,4 @@ proc kopje::flow::signoff_netlist {} {
 source [file join [file dirname [info script]] flow_iv.tcl]
 source [file join [file dirname [info script]] flow_kitref.tcl]
 source [file join [file dirname [info script]] flow_vt.tcl]
+source [file join [file dirname [info script]] flow_playback.tcl]

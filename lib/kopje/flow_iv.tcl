@@ -753,7 +753,9 @@ proc kopje::flow::ibis_model {pad model family} {
 
     set model_data [dict create name [ibis_model_name $pad $model] model_type I/O \
         polarity Non-Inverting enable Active-Low \
-        vinl [format %.4f $vinl] vinh [format %.4f $vinh] c_comp [dict get $timing c_comp] \
+        vinl [format %.4f $vinl] vinh [format %.4f $vinh] \
+        vmeas [format %.4f [expr {[dict get $corners [dict get $columns typ] supplies VDDIO] / 2.0}]] \
+        c_comp [dict get $timing c_comp] \
         comments $comments \
         temperature_range [lmap corner $column_corners {dict get $corner temp}] \
         voltage_range [lmap corner $column_corners {dict get $corner supplies VDDIO}] \
@@ -808,7 +810,7 @@ proc kopje::flow::ibis {pad} {
                 [format "%.3g V/ms, and Vinl the lowest at which it falls on the way down," \
                     [expr {[dict get $measured figures rate] / 1e3}]] \
                 "over the family's corners. Slower ramps move both inwards, by" \
-                "about 20 mV for each decade of rate." \
+                "about 20 mV for each decade of rate. Vmeas is half the typ VDDIO." \
                 [format "The waveforms are the pad voltage into %g ohm to ground and to" $vt_resistance] \
                 [format "VDDIO. In every table t = 0 is the start of a %g ps ramp on OUT." \
                     [expr {$vt_input_ramp / 1e-12}]] \
@@ -822,7 +824,29 @@ proc kopje::flow::ibis {pad} {
             pins [concat [lmap model $ibis_models {list $pad_pin $pad_pin [ibis_model_name $pad $model]}] \
                 [list [list VDDIO VDDIO POWER] [list VSSIO VSSIO GND]]] \
             models $models]
+        # every column as characterised, then the view without the columns
+        # whose transient playback missed
+        set characterised [characterised_ibis_path $pad $family]
+        file mkdir [file dirname $characterised]
+        kopje::ibis::write $characterised $data
         set path [ibis_path $pad $family]
+        set models [leave_out $models [playback_left_out $pad $family]]
+        if {[llength $models] == 0} {
+            file delete $path
+            set summary "wrote $characterised; no model passes its playback at typ, so $path is not written"
+            lappend lines $summary
+            lappend timing_lines $summary
+            write_report $name iv_$family.txt $lines
+            write_report $name vt_$family.txt $timing_lines
+            log $summary
+            continue
+        }
+        set kept [lmap model $models {dict get $model name}]
+        dict set data models $models
+        dict set data pins [lmap pin [dict get $data pins] {
+            if {[lindex $pin 2] ni [concat $kept POWER GND NC]} continue
+            set pin
+        }]
         file mkdir [file dirname $path]
         kopje::ibis::write $path $data
 
@@ -842,8 +866,8 @@ proc kopje::flow::ibis {pad} {
                 }
             }
         }
-        set summary "wrote $path ([llength $models] models), read back by kopje::ibis::read;\
-            incomplete: [llength [dict get $read incomplete]] lines"
+        set summary "wrote $characterised and $path ([llength $models] models), read back by\
+            kopje::ibis::read; incomplete: [llength [dict get $read incomplete]] lines"
         lappend lines $summary
         lappend timing_lines $summary
         write_report $name iv_$family.txt $lines

@@ -539,10 +539,15 @@ proc kopje::flow::endpoint_check {pad model family} {
             [dict get $corner supplies VDDIO]]
         dict set corners $column [dict get $corner name]
     }
-    set result [kopje::endpoint::check $data $model_name $corners]
+    set left_out [dict keys [playback_left_out $pad $family]]
+    set result [kopje::endpoint::check $data $model_name $corners $left_out]
     set lines [kopje::endpoint::report $result $name]
     set lines [linsert $lines 0 "# $model_name endpoint check of [file tail $path]: first and last\
         points and \[Ramp\] against the load lines on its I-V tables, bound 1% of the swing"]
+    foreach column [lreverse $left_out] {
+        set lines [linsert $lines 1 "the $column column's waveforms and \[Ramp\] are left out of the file after its\
+            playback missed, and are NA there"]
+    }
     write_report $name endpoint_$family.txt $lines
     puts [join $lines \n]
     return $result

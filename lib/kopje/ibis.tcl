@@ -79,7 +79,7 @@ namespace eval kopje::ibis {
         {define package model}
         {end package model} {begin board description} {end board description}
     }
-    variable unsupported_subparameters {vmeas cref rref vref}
+    variable unsupported_subparameters {cref rref vref}
 }
 
 # numbers
@@ -459,7 +459,7 @@ proc kopje::ibis::render_model {model incomplete} {
     set name [dict get $model name]
     set what "model \"$name\""
     check_keys $what $model {name model_type temperature_range voltage_range tables} \
-        {polarity enable vinl vinh c_comp comments ramp waveforms}
+        {polarity enable vinl vinh vmeas c_comp comments ramp waveforms}
     check_name "model name" $name $name_limit
 
     set lines [list "" [field {[Model]} $name]]
@@ -482,7 +482,7 @@ proc kopje::ibis::render_model {model incomplete} {
             lappend lines [field $name $value]
         }
     }
-    foreach key {vinl vinh} name {Vinl Vinh} {
+    foreach key {vinl vinh vmeas} name {Vinl Vinh Vmeas} {
         if {[dict exists $model $key]} {
             lappend lines "$name = [figure "the $key of $what" [dict get $model $key]]"
         }
@@ -1367,13 +1367,13 @@ proc kopje::ibis::subparameter {stateVar line} {
     if {$key in $unsupported_subparameters} {
         error "$name is an IBIS subparameter that this reader does not take"
     }
-    if {$key ni {model_type polarity enable vinl vinh c_comp}} {
+    if {$key ni {model_type polarity enable vinl vinh vmeas c_comp}} {
         error "unknown \[Model\] subparameter \"$name\""
     }
     if {[dict exists $state model $key]} {
         error "second $name in model $model_name"
     }
-    if {$key in {vinl vinh}} {
+    if {$key in {vinl vinh vmeas}} {
         if {!$equals || [llength $values] != 1} {
             error "$name must be written \"$name = value\""
         }

@@ -2,7 +2,7 @@
 
 kopje-io characterises sky130_fd_io pads from their transistor netlists and writes the views that a chip's integrators and board designers need: an IBIS 3.2 file, a Liberty view of each pad's core-side arcs, a Verilog model with a matching specify block, and a datasheet of plots. Our I/O runs at low VDDIO, where the kit's shipped views don't go, so every number comes from our own ngspice runs on the kit's combined sky130 library. The design is described in the project's architecture document and its design review; our own table of the review's findings is `doc/design_review.rst`.
 
-Today the flow covers sky130_fd_io__top_gpiov2 in its strong push-pull fast mode: the characterised netlist (a capacitance-only Magic extraction of the kit layout, reduced to the schematic's run time, `doc/netlist.rst`), the corner table, the simulation pool with its cache, Liberty views of the OUT-to-PAD arc at ss_ss_100C_1v60_1v65 (CI) and at three more shipped corners (release), each compared with the kit's shipped table (`doc/kitref.rst`), and the IBIS file of the 1v8 family, with I-V tables, waveforms, [Ramp] and C_comp, its clamp-DC playback and its endpoint check (`doc/ibis.rst`). Everything not built yet is listed in `signoff/pending`.
+Today the flow covers sky130_fd_io__top_gpiov2 in its strong push-pull fast mode: the characterised netlist (a capacitance-only Magic extraction of the kit layout, reduced to the schematic's run time, `doc/netlist.rst`), the corner table, the simulation pool with its cache, Liberty views of the OUT-to-PAD arc at ss_ss_100C_1v60_1v65 (CI) and at three more shipped corners (release), each compared with the kit's shipped table (`doc/kitref.rst`), and the IBIS file of the 1v8 family, with I-V tables, waveforms, [Ramp] and C_comp, its clamp-DC playback and its endpoint check (`doc/ibis.rst`), and its transient playback against the transistors on unseen loads, which decides the columns that the file holds (`doc/playback.rst`). Everything not built yet is listed in `signoff/pending`.
 
 ## Set-up and the two commands
 
@@ -10,10 +10,11 @@ On a fresh machine of the project's kind (Debian with the EDA tools and the proc
 
 ```
 make views      # the main job on the default pad (PAD=gpiov2): netlist, corners, Liberty sample, IBIS file
+                #   and its transient playback at the min corner
 make check      # the unit tests; the last line reads "N passed, N failed"
 ```
 
-Both install the Debian packages they need where these are missing (Tcl 8.6, ngspice, Magic), and `.ci/run` installs its own before calling them. `make release` runs `make views`, refines the CI sample's load grid again, characterises the OUT-to-PAD arc at tt_tt_025C_1v80_3v30, ss_ss_100C_1v60_3v00 and ff_ff_n40C_1v95_5v50 on a grid to 100 pF and the schematic at ss_ss_100C_1v60_1v65, runs the reduction comparison and then signoff's release configuration. `make views` takes about 29 minutes on two cores the first time (doc/ci_budget.rst) and seconds after that, because every ngspice result is cached under `build/cache/`.
+Both install the Debian packages they need where these are missing (Tcl 8.6, ngspice, Magic), and `.ci/run` installs its own before calling them. `make release` runs `make views`, plays back the IBIS file's typ and max columns, refines the CI sample's load grid again, characterises the OUT-to-PAD arc at tt_tt_025C_1v80_3v30, ss_ss_100C_1v60_3v00 and ff_ff_n40C_1v95_5v50 on a grid to 100 pF and the schematic at ss_ss_100C_1v60_1v65, runs the reduction comparison and then signoff's release configuration. `make views` takes about 29 minutes on two cores the first time (doc/ci_budget.rst) and seconds after that, because every ngspice result is cached under `build/cache/`.
 
 ## Tools the project needs
 
@@ -39,9 +40,16 @@ bin/kopje liberty PAD CORNER ?MODEL? ?ci|refine|release? ?extraction|schematic?
                                          # committed grid views/PAD/grid_MODEL_CORNER.tcl, refine refines it again
                                          # (to 20 pF), release refines one to 100 pF; the schematic's view goes to
                                          # build/views/PAD/schematic/
-bin/kopje ibis PAD                       # build/views/PAD/ibis/PAD_1v8.ibs of the 1v8 family: I-V tables, Vinl, Vinh,
-                                         # C_comp, [Ramp] and the waveforms into 50 ohm to each rail
-bin/kopje views PAD                      # all of the above for the CI sample
+bin/kopje ibis PAD                       # build/characterised/PAD/PAD_1v8.ibs of the 1v8 family: I-V tables, Vinl,
+                                         # Vinh, Vmeas, C_comp, [Ramp] and the waveforms into 50 ohm to each rail;
+                                         # and build/views/PAD/ibis/PAD_1v8.ibs without the columns whose recorded
+                                         # transient playback missed
+bin/kopje views PAD                      # all of the above for the CI sample, and the playback of the min column
+bin/kopje playback PAD CORNER ?LOAD?     # the IBIS model against the transistors at one corner, on a capacitor (33p)
+                                         # or a line into a capacitor (50,1n,5p), or on the three standard loads
+bin/kopje playback PAD --gate COLUMN ... # the same for the given columns, recorded, and the file written again
+bin/kopje playback PAD --bench ?COLUMN ...?
+                                         # the playback bench of signoff at $SIGNOFF_CORNER, if its column is given
 bin/kopje playback clamp-dc PAD ?CORNER? # the written I-V tables in ngspice against the transistor sweeps
                                          # (the clampdc bench of signoff; CORNER defaults to $SIGNOFF_CORNER)
 bin/kopje reduction PAD                  # the reduced netlist against the full extraction and the schematic
