@@ -94,8 +94,13 @@ part not built yet names that part, and that part stands in
      - A crossing is judged only where the slope keeps a 1%-of-VDDIO shift
        inside half the bound, elsewhere it is listed as not judged and the
        stretch is held to 2% of VDDIO, and the 20% to 80% time is bounded on
-       its own.
-     - The playback part (the bench lists judged and not-judged crossings).
+       its own. A 20% to 80% time is judged only where both of its points
+       are.
+     - ``tests/playback.test`` (a slope just inside and just past the limit
+       on each side, a plateau just inside and just past 2% of VDDIO), and
+       the ``playback`` bench, whose report lists every miss and every
+       crossing not judged by corner, edge, load and node
+       (``doc/playback.rst``).
    * - 8
      - C_comp. Charge over swing and the AC figure differ by 5.8% because
        the input buffer's capacitance steps at its trip point, and both are

@@ -118,9 +118,93 @@ edge and load.
 Results
 -------
 
-RESULTS
+The figures below come from ``kopje views`` (ss_ss_100C_1v60_1v65) and
+``make release`` (``kopje playback gpiov2 --gate typ max``) on commit
+``fbb352f``, 2026-12-21. Each row is the worst judged figure of its kind at
+that corner, as a share of the transistor figure and as a ratio to its
+bound. Every threshold crossing agrees within 2.5% at ss and ff. The 20% to
+80% times of the model are short by 5% to 10% on the capacitors and on the
+line, so every column misses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (column)
+     - Figures
+     - Not judged
+     - Misses
+     - Worst crossing
+     - Worst 20% to 80% time
+   * - ss_ss_100C_1v60_1v65 (min)
+     - 32
+     - 1
+     - 4
+     - -2.41% (0.48), rising, 5 pF, Vinh
+     - -7.46% (1.49), falling, 5 pF
+   * - tt_tt_025C_1v80_1v80 (typ)
+     - 32
+     - 1
+     - 9
+     - +6.80% (1.36), rising, line, pad, Vinl
+     - -29.7% (5.95), rising, line, far end
+   * - ff_ff_n40C_1v95_1v95 (max)
+     - 32
+     - 0
+     - 5
+     - -1.64% (0.33), falling, 5 pF, Vinl
+     - -9.56% (1.91), falling, 5 pF
+
+The misses by corner, edge and load, with their errors, are in
+``signoff/pending`` and in each corner's report. At ss the not-judged
+figure is the far end's falling 20% to 80% time. Its 20% point sits on a
+step of the line's ringing, where a 1% of VDDIO shift moves it by 0.32 ns,
+and over that stretch the model differs by up to 43.7 mV (bound 33.0 mV).
+At tt the rising edge on the line misses by more than elsewhere. The pad's
+Vinh crossing lies on a plateau at 1.221 V, where the model differs by up
+to 80.5 mV, and the far end's 20% to 80% time is 30% short.
+
+The written CI file therefore holds its min column's I-V tables and C_comp
+but not its waveforms and [Ramp], and the release run leaves the model out
+of the file, because its typ column misses. Both stand in
+``signoff/pending`` until the model passes.
+
+On the 50 ohm line at tt_tt_025C_1v80_1v80 the transistor deck took 1105 s
+against about 200 s on the capacitors, in the same run. After the falling
+edge its far end keeps a ripple of about 0.3 mV, and each change of slope
+there makes ngspice's ideal line set a breakpoint one delay later, which
+keeps the step near a few picoseconds. The line's own breakpoint
+tolerances (``rel`` and ``abs``) are output parameters in ngspice and
+cannot be set. With ``.option minbreak`` at 5 ps and at 10 ps the deck
+still took 742 s and 727 s on an otherwise idle core, so no setting was
+adopted and the deck runs as it is. It never stalled. The lossy line model
+(LTRA with R = 0) could not find the transistor deck's operating point.
 
 Why the edges are short
 -----------------------
 
-WHY
+The switching coefficients reproduce their own fixtures. Played back into
+50 ohm to ground and to VDDIO, the min column's model follows its four
+waveforms within 1.4 mV, so the solve and the deck are not the cause.
+
+The fixtures move the pad over only part of its swing. Into 50 ohm to
+ground the rising edge ends at 15% (ss) to 26% (ff) of VDDIO, and into
+50 ohm to VDDIO the falling edge swings over 39% (ss) to 70% (ff) of it. On a
+capacitor the pad swings from rail to rail, and the driver is then slower
+than the coefficients solved from the fixtures predict. The most likely
+cause is the drain-gate capacitance of the output devices, whose charge
+over a full swing slows the segment gates, which a 50 ohm fixture barely
+moves. Nothing here measures the gate waveforms, so this stays a likely
+cause.
+
+A probe solved the coefficients from waveforms into 500 ohm instead, at
+ss_ss_100C_1v60_1v65 and ff_ff_n40C_1v95_1v95 (the transistor decks as
+above, the waveforms on a 1000-point lattice, not reduced to 100 rows). At
+ss every judged figure passed, and one stretch was at 35.6 mV against
+33 mV. At ff the model became too slow on the falling edge, with ten
+misses up to +11.7% in a crossing and +19.7% in a 20% to 80% time. The
+error follows the fixture's resistance, with opposite signs at the two
+corners, so no single fixture resistance was found that serves every
+corner, and the file keeps the 50 ohm fixtures of the design. No other
+fixture was tried. A model that meets the bound at every corner needs more
+than one pair of waveforms, or coefficients that depend on the load, which
+IBIS 3.2 does not have.

@@ -46,15 +46,9 @@ proc kopje::flow::playback_pad_deck {pad corner netlist ports model load plan} {
         $fall $core [expr {$fall + $vt_input_ramp}] 0]
     lassign [kopje::playback::load_lines $load $pin] load_text probes
 
-    set values [kopje::arcs::common_fields $pad $corner $netlist \
+    set values [driver_fields $pad $corner $netlist $ports $model $levels \
         [format "%s %s playback on %s, %s" [dict get $pad name] $model [dict get $load name] \
             [dict get $corner name]]]
-    dict set values SUPPLIES [dict get $levels supplies]
-    dict set values INSTANCE [kopje::deck::instance $pad $ports $nodes $model]
-    dict set values DATA out
-    dict set values ENABLE oe_n
-    dict set values DISABLE inp_dis
-    dict set values CORE [format %.6g $core]
     dict set values DATA_WAVE [kopje::arcs::pwl $wave]
     dict set values LOAD $load_text
     dict set values STEP [format %.6g [dict get $plan step]]

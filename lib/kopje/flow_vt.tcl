@@ -82,6 +82,19 @@ proc kopje::flow::vt_levels {pad corner} {
     return [dict create supplies $supplies core $core vddio $vddio]
 }
 
+# The fields of a deck that drives OUT, OE_N and INP_DIS from the core
+# supply, with the input buffer disabled
+proc kopje::flow::driver_fields {pad corner netlist ports model levels title} {
+    set values [kopje::arcs::common_fields $pad $corner $netlist $title]
+    dict set values SUPPLIES [dict get $levels supplies]
+    dict set values INSTANCE [kopje::deck::instance $pad $ports [iv_nodes $pad] $model]
+    dict set values DATA out
+    dict set values ENABLE oe_n
+    dict set values DISABLE inp_dis
+    dict set values CORE [format %.6g [dict get $levels core]]
+    return $values
+}
+
 # One edge into the fixture to ground or to VDDIO, in a window from the
 # input instant
 proc kopje::flow::vt_deck {pad corner netlist ports model fixture edge window} {
@@ -104,15 +117,9 @@ proc kopje::flow::vt_deck {pad corner netlist ports model fixture edge window} {
     set wave [list 0 $from $vt_input_start $from [expr {$vt_input_start + $vt_input_ramp}] $to]
     set stop [expr {$vt_input_start + $window}]
 
-    set values [kopje::arcs::common_fields $pad $corner $netlist \
+    set values [driver_fields $pad $corner $netlist $ports $model $levels \
         [format "%s %s %s waveform into %g ohm to %s, %s" [dict get $pad name] $model $edge \
             $vt_resistance [expr {$fixture eq "ground" ? "ground" : "VDDIO"}] [dict get $corner name]]]
-    dict set values SUPPLIES [dict get $levels supplies]
-    dict set values INSTANCE [kopje::deck::instance $pad $ports $nodes $model]
-    dict set values DATA out
-    dict set values ENABLE oe_n
-    dict set values DISABLE inp_dis
-    dict set values CORE [format %.6g $core]
     dict set values PIN [dict get $nodes [dict get $pad pad]]
     dict set values DATA_WAVE [kopje::arcs::pwl $wave]
     dict set values R_FIXTURE [format %g $vt_resistance]
@@ -309,15 +316,9 @@ proc kopje::flow::ccomp_deck {pad corner netlist ports model} {
             "wrdata $table.txt capacitance"
     }
 
-    set values [kopje::arcs::common_fields $pad $corner $netlist \
+    set values [driver_fields $pad $corner $netlist $ports $model $levels \
         "[dict get $pad name] $model C_comp, driver off, [dict get $corner name]"]
     dict set values GMIN [format %g $ccomp_gmin]
-    dict set values SUPPLIES [dict get $levels supplies]
-    dict set values INSTANCE [kopje::deck::instance $pad $ports $nodes $model]
-    dict set values DATA out
-    dict set values ENABLE oe_n
-    dict set values DISABLE inp_dis
-    dict set values CORE [format %.6g [dict get $levels core]]
     dict set values PIN $pin
     dict set values PAD_WAVE [kopje::arcs::pwl $wave]
     dict set values TABLES [join $tables \n]

@@ -1,6 +1,7 @@
 # Switching coefficients Ku(t) and Kd(t) of an IBIS driver
 package require Tcl 8.6
 package require kopje::ibis
+package require kopje::vt
 package provide kopje::switching 0.1
 
 namespace eval kopje::switching {
@@ -135,19 +136,7 @@ proc kopje::switching::held {times values time} {
     if {$time >= [lindex $times end]} {
         return [lindex $values end]
     }
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $time} {
-            set low $middle
-        } else {
-            set high $middle
-        }
-    }
-    lassign [lrange $times $low $high] t0 t1
-    lassign [lrange $values $low $high] v0 v1
-    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+    return [kopje::vt::value_at $times $values $time]
 }
 
 # a table as an IBIS simulator reads it, its errors named
