@@ -62,9 +62,39 @@ gpiov2), and an edge that has not settled to 0.1% of its swing over the
 window's last tenth is run again with its window doubled, at most four
 times.
 
-ngspice writes a line's breakpoints as time points closer together than
-the nine digits that ``wrdata`` uses by default, which repeats a time in
-the table, so both templates set ``numdgt=12``.
+Both templates set ``numdgt=12``, because time points can lie closer
+together than the nine digits that ``wrdata`` writes by default, which
+repeats a time in the table. The transistor deck sets ``gmin=1e-10``
+(below).
+
+The line
+~~~~~~~~
+
+The line is a ladder of 100 LC sections of 10 ps each (0.5 nH and
+0.2 pF, cut off near 32 GHz), in both decks. ngspice's ideal line (the T
+element) could not be used. After every change of slope at one end it sets
+a breakpoint one delay later, and in a driven circuit the slope never stops
+changing, so the breakpoints go on at 1 ns intervals to the end of the run.
+At tt_tt_025C_1v80_1v80 the transistor deck's pad jumps by about 20 mV at
+each of them and rings for some 30 ps, so the high state never settled:
+the run took 1105 s against about 200 s on the capacitors, and the rising
+edge still moved 2.7 mV over the last tenth of a 200 ns window, where the
+settling limit is 1.6 mV. The line's breakpoint tolerances (``rel`` and
+``abs``) are output parameters in ngspice and cannot be set, and neither
+``.option minbreak=5p``, ``method=trap`` nor ``gmin=1e-10`` made the run
+clean (with the last, the run stopped at 85 ns with a timestep too small).
+The lossy line model (LTRA with R = 0) could not find the operating point.
+
+With the ladder and ``gmin=1e-10``, the tt line deck took 180 s and its high
+state stays within 2 uV. At the default gmin its transient operating
+point failed at tt, so the transistor deck sets ``gmin=1e-10`` for every
+load; the added conductance carries 0.2 nA a node at 1.8 V.
+
+Played back on the model deck, the ladder and the ideal line give the same
+figures within 38.6 ps at tt, 25.9 ps at ss and 13.4 ps at ff (the largest
+being the pad's rising Vinl crossing at tt, 0.3% of it), against bounds of
+125 ps and more.
+
 
 Loads and figures
 -----------------
@@ -78,7 +108,7 @@ Loads and figures
      - pad
    * - 33 pF to ground
      - pad
-   * - 50 ohm lossless line, 1 ns, into 5 pF
+   * - 50 ohm lossless line, 1 ns, into 5 pF (100 LC sections)
      - pad and far end
 
 At each node and edge the playback takes the crossings of Vinl, Vmeas and
@@ -118,13 +148,14 @@ edge and load.
 Results
 -------
 
-The figures below come from ``kopje views`` (ss_ss_100C_1v60_1v65) and
-``make release`` (``kopje playback gpiov2 --gate typ max``) on commit
-``fbb352f``, 2026-12-21. Each row is the worst judged figure of its kind at
-that corner, as a share of the transistor figure and as a ratio to its
-bound. Every threshold crossing agrees within 2.5% at ss and ff. The 20% to
-80% times of the model are short by 5% to 10% on the capacitors and on the
-line, so every column misses.
+The figures below come from ``bin/kopje playback gpiov2 CORNER`` at each
+corner of the family, run on the work tree of commit ``COMMIT`` on
+2026-12-21 with the decks of that commit, and from ``kopje views`` in the
+clean-clone CI run of the same commit at ss_ss_100C_1v60_1v65, which gave
+the same figures. Each row gives the worst figure of its kind at that
+corner, as a share of the transistor figure and as a ratio to its bound.
+Every threshold crossing agrees within 2.4%, but the model's 20% to 80%
+times are 5% to 10% short, so every column misses.
 
 .. list-table::
    :header-rows: 1
@@ -137,47 +168,35 @@ line, so every column misses.
      - Worst 20% to 80% time
    * - ss_ss_100C_1v60_1v65 (min)
      - 32
-     - 1
-     - 4
-     - -2.41% (0.48), rising, 5 pF, Vinh
-     - -7.46% (1.49), falling, 5 pF
+     - 2
+     - 5
+     - -2.33% (0.47), rising, 5 pF, Vinh
+     - -7.54% (1.51), falling, 5 pF
    * - tt_tt_025C_1v80_1v80 (typ)
      - 32
-     - 1
-     - 9
-     - +6.80% (1.36), rising, line, pad, Vinl
-     - -29.7% (5.95), rising, line, far end
+     - 0
+     - 5
+     - -1.48% (0.30), rising, 5 pF, Vinh
+     - -7.91% (1.58), falling, line, far end
    * - ff_ff_n40C_1v95_1v95 (max)
      - 32
      - 0
      - 5
      - -1.64% (0.33), falling, 5 pF, Vinl
-     - -9.56% (1.91), falling, 5 pF
+     - -9.59% (1.92), falling, 5 pF
 
-The misses by corner, edge and load, with their errors, are in
-``signoff/pending`` and in each corner's report. At ss the not-judged
-figure is the far end's falling 20% to 80% time. Its 20% point sits on a
-step of the line's ringing, where a 1% of VDDIO shift moves it by 0.32 ns,
-and over that stretch the model differs by up to 43.7 mV (bound 33.0 mV).
-At tt the rising edge on the line misses by more than elsewhere. The pad's
-Vinh crossing lies on a plateau at 1.221 V, where the model differs by up
-to 80.5 mV, and the far end's 20% to 80% time is 30% short.
+The misses by corner, edge and load, with their errors, stand in
+``signoff/pending`` and in each corner's report. The two figures not
+judged are the far end's 20% to 80% times at ss. Each has one point on a
+step of the line's ringing (the rising 80% point at 1.309 V, the falling
+20% point at 0.316 V), where a 1% of VDDIO shift moves it by 0.22 ns and
+0.32 ns, and over those stretches the model differs by up to 34.7 mV and
+44.0 mV (bound 33.0 mV).
 
 The written CI file therefore holds its min column's I-V tables and C_comp
-but not its waveforms and [Ramp], and the release run leaves the model out
-of the file, because its typ column misses. Both stand in
+but not its waveforms and [Ramp], and ``make release`` leaves the model out
+of its file, because the typ column misses. Both stand in
 ``signoff/pending`` until the model passes.
-
-On the 50 ohm line at tt_tt_025C_1v80_1v80 the transistor deck took 1105 s
-against about 200 s on the capacitors, in the same run. After the falling
-edge its far end keeps a ripple of about 0.3 mV, and each change of slope
-there makes ngspice's ideal line set a breakpoint one delay later, which
-keeps the step near a few picoseconds. The line's own breakpoint
-tolerances (``rel`` and ``abs``) are output parameters in ngspice and
-cannot be set. With ``.option minbreak`` at 5 ps and at 10 ps the deck
-still took 742 s and 727 s on an otherwise idle core, so no setting was
-adopted and the deck runs as it is. It never stalled. The lossy line model
-(LTRA with R = 0) could not find the transistor deck's operating point.
 
 Why the edges are short
 -----------------------

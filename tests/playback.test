@@ -801,10 +801,35 @@ test playback-13.2 {the coefficients run from the rising edge's first value thro
 + 0 0.98 1e-09 0.98 1.3e-09 0.55 1.6e-09 0.1 2e-09 0.01 5e-09 0.03
 + 5.2e-09 0.15 5.5e-09 0.6 5.9e-09 0.97)}
 
-test playback-13.3 {a line load records the far end as well} -body {
+test playback-13.3 {a line load is a ladder from the die to the far end, which is recorded as well} -body {
     set deck [transient_deck 50,1n,5p]
-    list [regexp -all -inline -line {^(?:tline|cfar|cload) .*$} $deck] [regexp -inline -line {^wrdata .*$} $deck]
-} -result {{{tline die 0 far 0 z0=50 td=1e-09} {cfar far 0 5e-12}} {{wrdata playback.txt v(die) v(far)}}}
+    set inductors [regexp -all -inline -line {^lline\d+ .*$} $deck]
+    set shunts [regexp -all -inline -line {^cline\d+ .*$} $deck]
+    list [llength $inductors] [lindex $inductors 0] [lindex $inductors end] [llength $shunts] [lindex $shunts end] \
+        [regexp -all -inline -line {^(?:tline|cfar|cload) .*$} $deck] [regexp -inline -line {^wrdata .*$} $deck]
+} -result {100 {lline1 die line1 5e-10} {lline100 line99 far 5e-10} 100 {cline100 far 0 2e-13} {{cfar far 0 5e-12}} {{wrdata playback.txt v(die) v(far)}}}
+
+# sections of at most 10 ps: 1 ns takes 100, 1.005 ns one more, and the
+# ladder's inductance and capacitance add up to Z0 TD and TD / Z0
+proc ladder {load} {
+    lassign [kopje::playback::load_lines [kopje::playback::load_parse $load] die] text
+    set inductance 0.0
+    set capacitance 0.0
+    set count 0
+    foreach line [split $text \n] {
+        if {[regexp {^lline\d+ \S+ \S+ (\S+)$} $line -> value]} {
+            set inductance [expr {$inductance + $value}]
+            incr count
+        } elseif {[regexp {^cline\d+ \S+ 0 (\S+)$} $line -> value]} {
+            set capacitance [expr {$capacitance + $value}]
+        }
+    }
+    list $count [format %.5g $inductance] [format %.5g $capacitance]
+}
+
+test playback-13.3.1 {a line's sections just fit and just overflow 10 ps} -body {
+    list [ladder 50,1n,5p] [ladder 50,1.005n,5p] [ladder 75,0.5n,2p]
+} -result {{100 5e-08 2e-11} {101 5.025e-08 2.01e-11} {50 3.75e-08 6.6667e-12}}
 
 test playback-13.4 {rising coefficients that run past the falling instant fail} -body {
     kopje::playback::coefficient_source ku $rising_coefficients $falling_coefficients ku 1e-9 1.8e-9

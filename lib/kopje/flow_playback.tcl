@@ -418,8 +418,8 @@ proc kopje::flow::playback_gate {pad model family columns} {
     }
     set after [playback_left_out $pad $family]
     if {[lsort -stride 2 $before] ne [lsort -stride 2 $after]} {
-        log "the columns left out of the written file, or their reasons, change from\
-            \"[join [dict keys $before] {, }]\" to \"[join [dict keys $after] {, }]\"; writing it again"
+        log "the columns left out of the written file, or their reasons, have changed (now:\
+            [expr {[dict size $after] ? [join [dict keys $after] {, }] : "none"}]); writing it again"
         ibis $pad
     }
 }

@@ -374,6 +374,9 @@ namespace eval kopje::playback {
     variable plateau_share 0.02
 
     variable levels {Vinl vinl Vmeas vmeas Vinh vinh}
+
+    # the longest delay of one LC section of a line
+    variable section_delay 10e-12
 }
 
 # A board load: a capacitor (5p, 33pF) or a lossless line of given
@@ -410,16 +413,31 @@ proc kopje::playback::load_parse {text} {
     }
 }
 
-# The load's cards on PAD, and the nodes to record
+# The load's cards on PAD, and the nodes to record. A line is a ladder of
+# LC sections of at most section_delay each: ngspice's ideal line (T)
+# keeps setting breakpoints one delay after every change of slope, and at
+# tt_tt_025C_1v80_1v80 the transistor deck then steps by 20 mV at those
+# breakpoints and never settles (doc/playback.rst).
 proc kopje::playback::load_lines {load pad} {
+    variable section_delay
     set capacitance [format %.6g [dict get $load capacitance]]
     if {[dict get $load kind] eq "capacitor"} {
         return [list "cload $pad 0 $capacitance" [list $pad]]
     }
-    set impedance [format %.6g [dict get $load impedance]]
-    set delay [format %.6g [dict get $load delay]]
-    return [list [join [list "tline $pad 0 far 0 z0=$impedance td=$delay" "cfar far 0 $capacitance"] \n] \
-        [list $pad far]]
+    set impedance [dict get $load impedance]
+    set delay [dict get $load delay]
+    set sections [expr {int(ceil($delay / $section_delay - 1e-9))}]
+    set inductance [format %.6g [expr {$impedance * $delay / $sections}]]
+    set shunt [format %.6g [expr {$delay / $impedance / $sections}]]
+    set lines [list "* [format %g $impedance] ohm, [format %g [expr {$delay / 1e-9}]] ns, as $sections LC sections"]
+    set from $pad
+    for {set index 1} {$index <= $sections} {incr index} {
+        set to [expr {$index == $sections ? "far" : "line$index"}]
+        lappend lines "lline$index $from $to $inductance" "cline$index $to 0 $shunt"
+        set from $to
+    }
+    lappend lines "cfar far 0 $capacitance"
+    return [list [join $lines \n] [list $pad far]]
 }
 
 # A coefficient as a PWL voltage source over both edges: the rising
