@@ -1,13 +1,16 @@
 IBIS file of the gpiov2 pad
 ===========================
 
-``bin/kopje ibis gpiov2`` writes ``build/views/gpiov2/ibis/gpiov2_1v8.ibs``,
+``bin/kopje ibis gpiov2`` writes ``build/characterised/gpiov2/gpiov2_1v8.ibs``
+and, without the columns whose transient playback missed
+(``doc/playback.rst``), ``build/views/gpiov2/ibis/gpiov2_1v8.ibs``. It is
 an IBIS 3.2 file with one model, ``gpiov2_strong_fast`` (DM=110, SLOW=0),
 for the 1v8 family. Its typ, min and max columns come from
 ``tt_tt_025C_1v80_1v80``, ``ss_ss_100C_1v60_1v65`` and
 ``ff_ff_n40C_1v95_1v95``, all simulated on the reduced extraction
 (``doc/netlist.rst``). The file holds the header, [Component], [Package],
-[Pin], the [Model] keywords with Vinl, Vinh and C_comp, the four I-V tables,
+[Pin], the [Model] keywords with Vinl, Vinh, Vmeas (half the typ VDDIO)
+and C_comp, the four I-V tables,
 [Ramp], and a [Rising Waveform] and a [Falling Waveform] into 50 ohm to
 each rail. Its ``INCOMPLETE:`` comment lines now name only the I-V tables'
 departure shortfall outside 0 V to VDDIO. A copy of the file is committed as
@@ -22,7 +25,7 @@ increase, a row without a typ value, a waveform without R_fixture or
 V_fixture, a [Ramp] entry that is not an explicit fraction, a wrong
 [File Name] and a file without [End]. CI also reads the file with an
 independent parser from PyPI (ecdtools 0.7.0, in a virtual environment that
-``.ci/run`` makes) and compares every table value, Vinl, Vinh, C_comp, both
+``.ci/run`` makes) and compares every table value, Vinl, Vinh, Vmeas, C_comp, both
 ranges, both [Ramp] entries with R_load, and every waveform's fixture and
 rows with ours (``tests/ibis_independent.py``). ecdtools drops C_fixture,
 L_fixture and the DUT subparameters, which our file does not write, and the

@@ -19,7 +19,8 @@ Model deck
 The model deck (``templates/playback.sp``) has one die node. The pullup,
 pulldown and both clamp tables are B-source current sources on it, each a
 ``pwl()`` of the die voltage (the rail tables of VDDIO minus it), in the
-column of the corner under test. The pullup and pulldown currents are
+column of the corner under test. Past a table's ends, ``pwl()`` extends
+the end segments, as an IBIS simulator does. The pullup and pulldown currents are
 multiplied by ``v(ku)`` and ``v(kd)``, two PWL voltage sources that hold the
 switching coefficients, so that their breakpoints reach ngspice's time-step
 control. C_comp sits on the die node, and the board load hangs from it.
