@@ -94,10 +94,10 @@ part not built yet names that part, and that part stands in
      - A crossing is judged only where the slope keeps a 1%-of-VDDIO shift
        inside half the bound, elsewhere it is listed as not judged and the
        stretch is held to 2% of VDDIO, and the 20% to 80% time is bounded on
-       its own. A 20% to 80% time is judged only where both of its points
-       are.
+       its own, always by its time bound.
      - ``tests/playback.test`` (a slope just inside and just past the limit
-       on each side, a plateau just inside and just past 2% of VDDIO), and
+       on each side, a plateau just inside and just past 2% of VDDIO, a
+       20% to 80% time on plateaus held to its time bound), and
        the ``playback`` bench, whose report lists every miss and every
        crossing not judged by corner, edge, load and node
        (``doc/playback.rst``).

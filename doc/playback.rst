@@ -120,8 +120,9 @@ only where moving its level by 1% of VDDIO either way moves the transistor
 crossing by less than half that bound. Elsewhere, on a plateau for
 example, the stretch between the two shifted crossings is held to 2% of
 VDDIO in voltage instead, and the report lists the crossing as not judged
-with its plateau voltage. A 20% to 80% time is judged only where both of
-its points are.
+with its plateau voltage. The 20% to 80% time is always held to its own
+time bound, so a slow edge can pass neither on its delay alone nor on a
+plateau's voltage.
 
 Written columns
 ---------------
@@ -169,7 +170,7 @@ times are 5% to 10% short, so every column misses.
      - Worst 20% to 80% time
    * - ss_ss_100C_1v60_1v65 (min)
      - 32
-     - 2
+     - 0
      - 5
      - -2.33% (0.47), rising, 5 pF, Vinh
      - -7.54% (1.51), falling, 5 pF
@@ -187,12 +188,13 @@ times are 5% to 10% short, so every column misses.
      - -9.59% (1.92), falling, 5 pF
 
 The misses by corner, edge and load, with their errors, stand in
-``signoff/pending`` and in each corner's report. The two figures not
-judged are the far end's 20% to 80% times at ss. Each has one point on a
-step of the line's ringing (the rising 80% point at 1.309 V, the falling
-20% point at 0.316 V), where a 1% of VDDIO shift moves it by 0.22 ns and
-0.32 ns, and over those stretches the model differs by up to 34.7 mV and
-44.0 mV (bound 33.0 mV).
+``signoff/pending`` and in each corner's report. No threshold crossing at
+the three corners lies on a plateau, so every crossing is judged. At the
+far end of the line at ss the 20% to 80% points sit on steps of the line's
+ringing (the rising 80% point at 1.309 V, the falling 20% point at
+0.316 V), where a 1% of VDDIO shift moves them by 0.22 ns and 0.32 ns,
+and the times are still held to 5%: the rising one misses by 5.00% and the
+falling one by 6.62%.
 
 The written CI file therefore holds its min column's I-V tables and C_comp
 but not its waveforms and [Ramp], and ``make release`` leaves the model out

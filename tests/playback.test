@@ -553,38 +553,31 @@ test playback-9.6 {the judged crossings beside a plateau keep the time rule} -bo
 # A rise from 0 V at 1 ns to 1.3 V at 1.5 ns, and on at s V/ns, has a 20%
 # to 80% time of 0.3615 + 0.14/s ns. Its 80% point moves by 0.018/s, so
 # the move is R times half the bound where s = (0.72/R - 0.14)/0.3615.
-test playback-9.7 {a 20% to 80% time whose 80% point moves by 0.99 of half its bound is judged and by 1.01 is not} -body {
-    lmap share {0.99 1.01} {
-        set slope [expr {(0.72 / $share - 0.14) / (0.5 - 0.36 / 2.6)}]
-        set transistor [wave [list 0 0.0 1 0.0 1.5 1.3 [expr {1.5 + 0.5 / $slope}] 1.8 20 1.8]]
-        judging [kopje::playback::edge_figures $transistor [later $transistor 0.01] rising 1.8 \
-            $transient_levels] 20-80
-    }
-} -result {{1 0.4950} {0 0.5050}}
-
-# Slow stretches at both 20% to 80% points: 0.12 V/ns around 0.36 V and
-# 0.1 V/ns around 1.44 V, whose shifted crossings lie from 1.45 to 1.75 ns
-# and from 2.52 to 2.88 ns
-set two_plateaus [wave {0 0.0 1 0.0 1.1 0.3 2.1 0.42 2.3 1.4 3.3 1.5 3.4 1.8 20 1.8}]
-
-# the model off by EARLY volts up to 2.1 ns and LATE volts after
-proc stepped {early late} {
-    lassign $::two_plateaus times values
-    list $times [lmap time $times value $values {
-        expr {$value + ($time <= 2.1e-9 ? $early : $late)}
-    }]
+# A straight edge from 0 V at 1 ns to 1.8 V at 2 ns has a 20% to 80% time
+# of 0.6 ns and a bound of 30 ps. The model's edge takes 1 + F ns, so its
+# time is 0.6 (1 + F) ns.
+proc stretched {share} {
+    wave [list 0 0.0 1 0.0 [expr {2 + $share}] 1.8 20 1.8]
 }
 
-test playback-9.8 {a 20% to 80% time with both points on plateaus reports the worse, in both orders} -body {
-    lmap offsets {{0.02 0.03} {0.03 0.02}} {
-        set row [figure [kopje::playback::edge_figures $two_plateaus [stepped {*}$offsets] rising 1.8 \
-            $transient_levels] 20-80]
-        dict with row {
-            list $judged [lmap time $stretch {format %.4f [expr {$time / 1e-9}]}] [format %.4f $plateau] \
-                [format %.4f $volts_error] [format %.4f $ratio]
-        }
+test playback-9.7 {a 20% to 80% time is held to its time bound, just inside and just past} -body {
+    lmap share {0.049 0.051 -0.049 -0.051} {
+        set row [figure [kopje::playback::edge_figures [wave {0 0.0 1 0.0 2 1.8 20 1.8}] \
+            [stretched $share] rising 1.8 $transient_levels] 20-80]
+        list [dict get $row judged] [format %.3f [dict get $row ratio]]
     }
-} -result {{0 {2.5200 2.8800} 1.4400 0.0300 0.8333} {0 {1.4500 1.7500} 0.3600 0.0300 0.8333}}
+} -result {{1 0.980} {1 1.020} {1 0.980} {1 1.020}}
+
+# Slow stretches at both 20% to 80% points: 0.12 V/ns around 0.36 V and
+# 0.1 V/ns around 1.44 V. A 1% of VDDIO shift moves either point by far
+# more than half the time bound, which leaves the time judged all the same.
+set two_plateaus [wave {0 0.0 1 0.0 1.1 0.3 2.1 0.42 2.3 1.4 3.3 1.5 3.4 1.8 20 1.8}]
+
+test playback-9.8 {a 20% to 80% time with both points on plateaus is still judged by its time} -body {
+    set row [figure [kopje::playback::edge_figures $two_plateaus [later $two_plateaus 0.05] rising 1.8 \
+        $transient_levels] 20-80]
+    list [dict get $row judged] [format %.4f [dict get $row ratio]] [dict exists $row stretch]
+} -result {1 0.0000 0}
 
 test playback-9.9 {a model that never leaves 0 V misses every crossing, each marked as never crossed} -body {
     set transistor [ramp 1.0 0.6]

@@ -695,34 +695,11 @@ proc kopje::playback::edge_figures {transistor model edge vddio levels} {
     set crossed [expr {$model_low ne "" && $model_high ne ""}]
     set played [expr {$crossed ? $model_high - $model_low : $end}]
     set bound [time_bound $duration]
+    # The 20% to 80% time is always held to its time bound, so a slow edge
+    # cannot pass on a plateau's voltage.
     set row [dict create figure 20-80 level [list $low_level $high_level] transistor $duration \
-        model $played crossed $crossed error [expr {$played - $duration}] bound $bound]
-    set move 0.0
-    set ratio 0.0
-    set stretches {}
-    foreach level [list $low_level $high_level] {
-        set sense [sensitivity $times $values $level $direction $shift]
-        set move [expr {max($move, [dict get $sense move])}]
-        if {[dict get $sense move] >= $bound / 2.0} {
-            set flat [plateau $transistor $model [dict get $sense from] [dict get $sense to]]
-            lappend stretches [list [dict get $sense from] [dict get $sense to] [dict get $flat volts] \
-                [dict get $flat error]]
-            set ratio [expr {max($ratio, [dict get $flat error] / $voltage_bound)}]
-        }
-    }
-    dict set row move $move
-    if {[llength $stretches] == 0} {
-        dict set row judged 1
-        dict set row ratio [expr {abs($played - $duration) / $bound}]
-    } else {
-        set worst [lindex [lsort -real -decreasing -index 3 $stretches] 0]
-        dict set row judged 0
-        dict set row stretch [lrange $worst 0 1]
-        dict set row plateau [lindex $worst 2]
-        dict set row volts_error [lindex $worst 3]
-        dict set row volts_bound $voltage_bound
-        dict set row ratio $ratio
-    }
+        model $played crossed $crossed error [expr {$played - $duration}] bound $bound judged 1 \
+        ratio [expr {abs($played - $duration) / $bound}]]
     lappend rows $row
     return $rows
 }
