@@ -20,10 +20,11 @@ The model deck (``templates/playback.sp``) has one die node. The pullup,
 pulldown and both clamp tables are B-source current sources on it, each a
 ``pwl()`` of the die voltage (the rail tables of VDDIO minus it), in the
 column of the corner under test. Past a table's ends, ``pwl()`` extends
-the end segments, as an IBIS simulator does. The pullup and pulldown currents are
-multiplied by ``v(ku)`` and ``v(kd)``, two PWL voltage sources that hold the
-switching coefficients, so that their breakpoints reach ngspice's time-step
-control. C_comp sits on the die node, and the board load hangs from it.
+the end segments, as an IBIS simulator does. The pullup and pulldown
+currents are multiplied by ``v(ku)`` and ``v(kd)``, two PWL voltage
+sources that hold the switching coefficients, so that their breakpoints
+reach ngspice's time-step control. C_comp sits on the die node, and the
+board load hangs from it.
 
 The coefficients of each edge come from its two waveforms, into 50 ohm to
 ground and to VDDIO (``lib/kopje/switching.tcl``). At every time of the
@@ -44,10 +45,10 @@ driver's states (Ku 0 and Kd 1 before a rising edge, and the reverse after
 it). Two fixtures exchanged land far outside and stop the solve.
 
 For gpiov2 the two fixtures never come close to repeating each other,
-because the weak pullup at these supplies leaves the rising edge into the
-fixture to ground at 15% to 26% of VDDIO. The worst condition number is
-2.05 to 2.28 over both edges and all three columns, so the fallback is
-never used. Played back into its own fixtures, the min column reproduces
+because the weak pullup at these supplies lifts the pad into the fixture
+to ground only to 15% to 26% of VDDIO. The worst condition number is 2.03
+to 2.28 over both edges and all three columns, so the fallback is never
+used. Played back into its own fixtures, the min column reproduces
 its four waveforms within 1.4 mV.
 
 Transistor deck
@@ -86,16 +87,16 @@ settling limit is 1.6 mV. The line's breakpoint tolerances (``rel`` and
 clean (with the last, the run stopped at 85 ns with a timestep too small).
 The lossy line model (LTRA with R = 0) could not find the operating point.
 
-With the ladder and ``gmin=1e-10``, the tt line deck took 180 s and its high
-state stays within 2 uV. At the default gmin its transient operating
-point failed at tt, so the transistor deck sets ``gmin=1e-10`` for every
-load; the added conductance carries 0.2 nA a node at 1.8 V.
+With the ladder and ``gmin=1e-10``, the tt line deck took 180 s on an
+idle core, and its high state stays within 2 uV. At the default gmin its
+transient operating point failed at tt, so the transistor deck sets
+``gmin=1e-10`` for every load. The added conductance carries 0.2 nA a node
+at 1.8 V.
 
 Played back on the model deck, the ladder and the ideal line give the same
 figures within 38.6 ps at tt, 25.9 ps at ss and 13.4 ps at ff (the largest
 being the pad's rising Vinl crossing at tt, 0.3% of it), against bounds of
 125 ps and more.
-
 
 Loads and figures
 -----------------
