@@ -118,4 +118,5 @@ decks), the OUT-to-PAD views at three more shipped corners on a grid to
 three-state checks, the schematic's view, and the reduction comparison (8
 delay decks and 2 capacitance decks, of which the full extraction's take
 107 s to 128 s each). Its signoff run on commit ``38b7c94`` took 17 min 17 s
-on six cores (``doc/kitref.rst``); it was not run again for this part.
+on six cores (``doc/kitref.rst``). It now also plays back the IBIS file's
+typ and max columns first (6 transistor decks of about 4 minutes each).

@@ -151,12 +151,15 @@ edge and load.
 Results
 -------
 
-The figures below come from ``bin/kopje playback gpiov2 CORNER`` at each
-corner of the family, run on the work tree of commit ``COMMIT`` on
-2026-12-21 with the decks of that commit, and from ``kopje views`` in the
-clean-clone CI run of the same commit at ss_ss_100C_1v60_1v65, which gave
-the same figures. Each row gives the worst figure of its kind at that
-corner, as a share of the transistor figure and as a ratio to its bound.
+The figures below come from two runs on 2026-12-21. The ss_ss_100C_1v60_1v65
+row is from ``kopje views`` in the clean-clone CI run of commit
+``8eab9d0``. The tt_tt_025C_1v80_1v80 and ff_ff_n40C_1v95_1v95 rows are
+from the playback step of ``make release`` (``bin/kopje playback gpiov2
+--gate typ max``) on the work tree at commit ``7decabe``. That commit has
+the same decks. It differs from ``8eab9d0`` only in how a 20% to 80% time
+on a plateau is judged, and neither corner had one. Each row gives the
+worst figure of its kind at that corner, as a share of the transistor
+figure and as a ratio to its bound.
 Every threshold crossing agrees within 2.4%, but the model's 20% to 80%
 times are 5% to 10% short, so every column misses.
 
