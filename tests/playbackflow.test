@@ -397,4 +397,26 @@ test playbackflow-4.5 {a view without the column and no characterised file fails
     playbackflow::leave
 } -result {neither views/testpad/ibis/testpad_1v8.ibs nor characterised/testpad/testpad_1v8.ibs holds the ss_ss_100C_1v60_1v65 column of model testpad_strong_fast; run kopje ibis testpad first}
 
+# the written model, where the typ column's playback missed
+
+test playbackflow-5.1 {a written file left unwritten by a typ miss says so} -setup {
+    playbackflow::enter
+    playbackflow::record typ tt_tt_025C_1v80_1v80 [playbackflow::rows Vmeas 0.5 20-80 1.001]
+} -body {
+    catch {kopje::flow::written_model $playbackflow::pad strong_fast 1v8} message
+    playbackflow::short $message
+} -cleanup {
+    playbackflow::leave
+} -result {views/testpad/ibis/testpad_1v8.ibs is not written: the model is left out, because its transient playback at tt_tt_025C_1v80_1v80 misses 1 of 2 figures}
+
+test playbackflow-5.2 {a file that is simply missing still says to build it} -setup {
+    playbackflow::enter
+    playbackflow::record typ tt_tt_025C_1v80_1v80 [playbackflow::rows Vmeas 0.5 20-80 1.0]
+} -body {
+    catch {kopje::flow::written_model $playbackflow::pad strong_fast 1v8} message
+    playbackflow::short $message
+} -cleanup {
+    playbackflow::leave
+} -result {views/testpad/ibis/testpad_1v8.ibs not found; run kopje ibis testpad first}
+
 cleanupTests

@@ -446,6 +446,10 @@ proc kopje::flow::iv_model {pad model family} {
 # The written IBIS file of a family, read back, and its model of MODEL
 proc kopje::flow::written_model {pad model family} {
     set path [ibis_path $pad $family]
+    set left [playback_left_out $pad $family]
+    if {![file isfile $path] && [dict exists $left typ]} {
+        error "$path is not written: the model is left out, because [dict get $left typ]"
+    }
     if {![file isfile $path]} {
         error "$path not found; run kopje ibis [dict get $pad name] first"
     }
