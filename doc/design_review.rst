@@ -2,11 +2,12 @@ Design review findings
 ======================
 
 The plan had one design review before design work began, a second review of
-the plan added three cases (R2.1 to R2.3), and a review of the change to the
-extracted netlist added findings 10 to 13. This table keeps each finding with what we did
-about it and the test or run that covers it. A row whose cover belongs to a
-part not built yet names that part, and that part stands in
-``signoff/pending``.
+the plan added three cases (R2.1 to R2.3), a review of the change to the
+extracted netlist added findings 10 to 13, and a review of the change to
+characterised and written views added findings 14 to 18. This table keeps
+each finding with what we did about it and the test or run that covers it.
+A row whose cover belongs to a part not built yet names that part, and that
+part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -225,3 +226,80 @@ part not built yet names that part, and that part stands in
        ``tests/vtflow.test`` holds the committed file to
        min <= typ <= max. On the extraction C_comp is smallest at ff and
        largest at ss.
+   * - 14
+     - The kit gate as a filter. At ss_ss_100C_1v60_1v65 the rise
+       transition misses the kit by 12.3%, the arc is left out and CI stays
+       green, which the reviewer read as a gate that missed and was parked.
+     - not taken
+     - None, because leaving the arc out is the rule. The specification and
+       signoff's own rule for kind models both say that a model that misses
+       is left out and listed by name with its error, and that the gate
+       itself never stands on the list. The gate judges the written
+       library. The ``kitref`` bench prints ``kit_median_written_misses``,
+       which the ``kit_median`` spec row holds to 0, and ``bin/kopje check
+       kitref`` fails on a written arc that misses. A left-out arc stands in
+       ``signoff/pending`` as
+       ``kopje:kitref:gpiov2/strong_fast/OUT-PAD/CORNER`` with its medians.
+     - The ``kit_median`` row (in the locked ``signoff/ci.limits.toml`` for
+       CI, and in ``signoff/release.toml``) and the planted fault
+       ``kit_gate_delays_only`` in both configurations, which writes an arc
+       that misses and must fail that row. ``tests/kitrefflow.test`` holds
+       the written library to the verdicts (a written arc that misses, a
+       missed arc without its pending row, a passing arc left out).
+   * - 15
+     - Corners with no kit file. tt_tt_025C_1v80_1v80 would be written on
+       our own checks alone while the nearest shipped corners miss (12.3%
+       in supply, 14.5% in process and temperature), and the datasheet
+       would show only the corner nearest in supply.
+     - medium
+     - The datasheet's kit page will print the comparison at the shipped
+       corners nearest in supply and nearest in process and temperature. No
+       kit verdict is carried over to a corner where nothing was compared,
+       because the product exists for the supplies the kit does not cover.
+       At tt_tt_025C_1v80_1v80 and ff_ff_n40C_1v95_1v95 ``bin/kopje
+       liberty`` writes every arc without a kit gate, and ``make release``
+       judges those views with ``bin/kopje check lookup`` and ``bin/kopje
+       check threestate`` at both corners.
+     - The datasheet's kit page, not built yet (``kopje:datasheet:gpiov2``).
+   * - 16
+     - A kit table that is not found could count as nothing to compare. If
+       our ``when`` were spelled differently from the kit's, the 12.3% arc
+       would be written.
+     - medium
+     - At a corner where the kit ships a file, a characterised arc without
+       exactly one kit table of the same cell, arc, ``when`` and timing type
+       stops the comparison. Conditions are matched on their literals, so
+       order and spacing do not matter. The comparison already stopped on
+       no match, and the plan now says so.
+     - ``tests/kitref.test``: a kit file without the arc, a ``when`` that no
+       kit group has, a kit ``when`` with one pin fewer or one more than
+       ours, two kit groups with the same literals, and our ``when``
+       written in another order or without spaces finding the kit's group.
+   * - 17
+     - CI budget. The OUT-to-PAD arc at the 1v8 typ corner would add about
+       6 minutes of characterisation and 12 minutes of signoff's arcs rerun
+       to CI, which with the 29 minutes of the run reviewed and the 19
+       minutes of parts still to come gives about 66 minutes.
+     - high
+     - CI keeps one Liberty corner (ss_ss_100C_1v60_1v65). The 1v8
+       family's typ and max corners and the other shipped corners run under
+       ``signoff/release.toml`` and ``make release``. The timed output path
+       in CI will read the characterised view at that corner, and the
+       Verilog specify block will follow the written library, with no
+       OUT-to-PAD path while the arc is left out.
+     - The timed two-core run of ``.ci/run`` in ``doc/ci_budget.rst``.
+   * - 18
+     - A timed path that reads the characterised view passes while the
+       written library, which integrators load, has no path through the
+       pad. The characterised view also lay under ``build/views/``, where
+       anything that ships views would take it.
+     - medium
+     - The characterised view moved to ``build/characterised/PAD/``
+       (``kopje::flow::characterised_path``), beside the characterised IBIS
+       file, and the lookup check and the kit comparison read it there. A
+       path whose arc is left out will also be reported as not timed on the
+       written library, with the reason.
+     - The path report of the timed-path part, not built yet
+       (``kopje:paths:gpiov2``). ``tests/kitrefflow.test`` holds the new
+       place outside ``build/views/``, and the lookup and kit checks read
+       the view there in ``.ci/run`` and in the release run.

@@ -87,7 +87,7 @@ Gate and written library
 ------------------------
 
 ``kopje liberty`` writes the characterised view whole under
-``build/views/PAD/characterised/``, compares it with the kit, and writes
+``build/characterised/PAD/``, compares it with the kit, and writes
 the library under ``build/views/PAD/liberty/`` less the timing groups of
 arcs that miss. The lookup check reads the characterised view, so our
 tables stay checked against ngspice while an arc is left out.

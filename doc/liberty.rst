@@ -47,7 +47,9 @@ release run (``kopje liberty gpiov2 ss_ss_100C_1v60_1v65 strong_fast
 refine``). It starts at the PAD capacitance plus 0.01 pF, rounded up to
 0.01 pF, then 5 and 20 pF. The midpoint of each interval is simulated, and
 where the straight-line lookup departs from it by more than 2% in any of the
-four tables, the midpoint joins the grid. At most eight points may be added.
+four tables, the midpoint joins the grid. At most 16 points may be added.
+At the cold ss corners the release grid to 100 pF needs more than eight,
+which was the limit before those corners were characterised.
 The refined axis is written to
 ``build/views/gpiov2/grid_strong_fast_ss_ss_100C_1v60_1v65.tcl`` and
 committed under ``views/gpiov2/``. CI characterises on the committed grid
@@ -88,12 +90,38 @@ Characterised and written views
 -------------------------------
 
 ``kopje liberty`` writes every measured arc into the characterised view
-under ``build/views/PAD/characterised/``, and the library under
+under ``build/characterised/PAD/``, and the library under
 ``build/views/PAD/liberty/`` less the timing groups of arcs that miss the
-kit comparison. At ``ss_ss_100C_1v60_1v65`` the OUT-to-PAD arc misses on
-its rise transitions, so the CI library and its committed sample hold the
-pins and their capacitances without a timing group, and the arc stands in
-``signoff/pending``. At ``ss_ss_100C_1v60_3v00`` it passes and is written.
+kit comparison. The characterised view lies outside ``build/views/`` so
+that nothing that ships views can take it. At ``ss_ss_100C_1v60_1v65``
+the OUT-to-PAD arc misses on its rise transitions, so the CI library and
+its committed sample hold the pins and their capacitances without a timing
+group, and the arc stands in ``signoff/pending``. The verdicts at the other
+shipped corners are in the kit comparison's notes.
+
+Corners where the kit ships no file
+-----------------------------------
+
+The 1v8 family's typ and max corners (``tt_tt_025C_1v80_1v80`` and
+``ff_ff_n40C_1v95_1v95``) are the supplies our I/O runs at, and the kit
+ships no Liberty file there. Their supplies and temperature come from the
+corner table. The header conventions (thresholds, slew derating, units and
+the three-state pull resistances) come from one shipped file, chosen by
+``kopje::corners::header_source``: the file the corner table takes the
+supplies from, if it names one, or else the nearest simulated shipped
+corner, by VDDIO, then VCCD, then temperature. So ``ff_ff_n40C_1v95_1v95``
+follows ``ff_ss_n40C_1v95_1v95`` and ``tt_tt_025C_1v80_1v80`` follows
+``ss_ss_n40C_1v60_1v65``. Every shipped gpiov2 file has the same thresholds
+and units, and ``nom_process`` is 1 in each. The operating conditions are
+named the kit's way (``tt_tt_1p80v_x_1p80v_025C``).
+
+There is nothing to compare with the kit at these corners, so the arcs are
+judged by our own checks alone. ``make release`` characterises each on the
+release grid and then runs ``kopje check lookup`` and ``kopje check
+threestate`` there, and stops if either fails. The written libraries of
+both corners are committed under ``views/gpiov2/``, and the release
+configuration's rebuilt check holds them to the ones it builds. No kit
+verdict of a neighbouring corner is carried over to them.
 
 Checks that stand in for signoff
 --------------------------------

@@ -461,5 +461,99 @@ test corners-table-7 {a missing table fails} -body {
     kopje::corners::read [file join $scratch none.tcl]
 } -returnCodes error -match glob -result {corner table not found: *none.tcl}
 
+# the header's file of a corner where the kit ships none
+proc shipped_entry {file process temp vccd vddio {simulated 1} {suffix ""}} {
+    dict create name [file rootname $file] file $file process $process temp $temp vccd $vccd \
+        vddio $vddio simulated $simulated suffix $suffix
+}
+
+set near_list [list \
+    [shipped_entry a_ss_100C_1v60_1v65.lib ss 100 1.60 1.65] \
+    [shipped_entry b_ss_n40C_1v60_1v65.lib ss -40 1.60 1.65] \
+    [shipped_entry c_ss_n40C_1v35_1v65.lib ss -40 1.35 1.65] \
+    [shipped_entry d_tt_025C_1v80_3v30.lib tt 25 1.80 3.30] \
+    [shipped_entry e_ff_ss_n40C_1v95_1v95.lib ff_ss -40 1.95 1.95 0] \
+    [shipped_entry f_ss_n40C_1v60_1v65_nointpwr.lib ss -40 1.60 1.65 1 nointpwr]]
+
+test corners-header-1 {a corner with its own file takes that file} -body {
+    kopje::corners::header_source {name x file own.lib supplies_from {}} $near_list
+} -result own.lib
+
+test corners-header-2 {a corner whose supplies come from a file takes that file, simulated or not} -body {
+    kopje::corners::header_source {name x file {} supplies_from e_ff_ss_n40C_1v95_1v95} $near_list
+} -result e_ff_ss_n40C_1v95_1v95.lib
+
+test corners-header-3 {the nearest VDDIO, then VCCD, then temperature, in both orders of the list} -body {
+    set corner {name tt_tt_025C_1v80_1v80 file {} supplies_from rule temp 25 vccd 1.80 vddio 1.80}
+    list [kopje::corners::header_source $corner $near_list] \
+        [kopje::corners::header_source $corner [lreverse $near_list]]
+} -result {b_ss_n40C_1v60_1v65.lib b_ss_n40C_1v60_1v65.lib}
+
+test corners-header-4 {VDDIO decides before VCCD, in both orders} -body {
+    set corner {name x file {} supplies_from rule temp 25 vccd 1.80 vddio 3.00}
+    list [kopje::corners::header_source $corner $near_list] \
+        [kopje::corners::header_source $corner [lreverse $near_list]]
+} -result {d_tt_025C_1v80_3v30.lib d_tt_025C_1v80_3v30.lib}
+
+test corners-header-5 {one degree nearer decides, in both orders} -body {
+    set list [list [shipped_entry hot.lib ss 31 1.60 1.65] [shipped_entry cold.lib ss 18 1.60 1.65]]
+    set corner {name x file {} supplies_from rule temp 25 vccd 1.60 vddio 1.65}
+    list [kopje::corners::header_source $corner $list] \
+        [kopje::corners::header_source $corner [lreverse $list]]
+} -result {hot.lib hot.lib}
+
+test corners-header-6 {an unsimulated or suffixed file is never the nearest} -body {
+    set corner {name x file {} supplies_from rule temp -40 vccd 1.95 vddio 1.95}
+    kopje::corners::header_source $corner $near_list
+} -result b_ss_n40C_1v60_1v65.lib
+
+test corners-header-7 {a tie that remains fails} -body {
+    set list [list [shipped_entry hot.lib ss 35 1.60 1.65] [shipped_entry cold.lib ss 15 1.60 1.65]]
+    kopje::corners::header_source {name x file {} supplies_from rule temp 25 vccd 1.60 vddio 1.65} $list
+} -returnCodes error -result {corner x: hot.lib and cold.lib are equally near, so the header's file is not decided}
+
+test corners-header-8 {no simulated file fails} -body {
+    kopje::corners::header_source {name x file {} supplies_from rule temp 25 vccd 1.60 vddio 1.65} \
+        [list [shipped_entry e.lib ff_ss -40 1.95 1.95 0]]
+} -returnCodes error -result {corner x: no simulated shipped file to take the header from}
+
+test corners-header-9 {a supplies file that is not shipped fails} -body {
+    kopje::corners::header_source {name x file {} supplies_from nokit_corner} $near_list
+} -returnCodes error -match glob -result {no corner nokit_corner;*}
+
+test corners-conditions-1 {operating conditions named the kit's way} -body {
+    lmap corner [list {process tt temp 25 vccd 1.80 vddio 1.80} {process ff temp -40 vccd 1.95 vddio 1.95} \
+        {process ss temp 100 vccd 1.6 vddio 1.65} {process ff_ss temp -40 vccd 1.95 vddio 1.65}] {
+        kopje::corners::conditions_name $corner
+    }
+} -result {tt_tt_1p80v_x_1p80v_025C ff_ff_1p95v_x_1p95v_n40C ss_ss_1p60v_x_1p65v_100C ff_ss_1p95v_x_1p65v_n40C}
+
+test corners-conditions-2 {every shipped file's own name is rebuilt from its corner} -body {
+    set wrong {}
+    foreach corner [kopje::corners::shipped $stem] {
+        set header [kopje::corners::header [kopje::kit::path io_lib [dict get $corner file]]]
+        if {[dict get $header operating_conditions name] ne [kopje::corners::conditions_name $corner]} {
+            lappend wrong [dict get $corner name]
+        }
+    }
+    set wrong
+} -result {}
+
+test corners-pending-1 {every shipped corner we do not simulate stands in signoff/pending by name} -body {
+    set channel [open [file join [file dirname [file dirname [file normalize [info script]]]] signoff pending] r]
+    set keys [lmap line [split [read $channel] \n] {lindex [split [string trim $line]] 0}]
+    close $channel
+    set missing {}
+    set unsimulated 0
+    foreach corner [kopje::corners::shipped $stem] {
+        if {[dict get $corner simulated]} continue
+        incr unsimulated
+        if {"kopje:corners:gpiov2/[dict get $corner name]" ni $keys} {
+            lappend missing [dict get $corner name]
+        }
+    }
+    list $unsimulated $missing
+} -result {10 {}}
+
 file delete -force $scratch
 cleanupTests

@@ -192,4 +192,69 @@ test kitrefflow-5.4 {a header without a temperature fails} -body {
     lindex [kitrefflow::header_check [string map {".temp -40" ""} $kitrefflow::header]] 1
 } -match glob -result {*gives no temp}
 
+# heavy-load slopes: the probe's figures at ss_ss_100C_1v60_1v65 by hand,
+# (142.59 - 23.536) / (550 - 89.19) = 0.25836 ns/pF against
+# (171.26 - 27.835) / 460.81 = 0.31125, so the kit's pullup gives 0.8301
+# of our current; the fall, 29.062 / 31.300 = 0.9285
+test kitrefflow-6.1 {slopes and the current ratio against a hand calculation} -body {
+    set slopes [kopje::flow::heavy_slopes {89.19 550} \
+        {rise_transition {23.536 142.59} fall_transition {24.088 53.15}} \
+        {rise_transition {27.835 171.26} fall_transition {25.600 56.90}}]
+    lmap {class key} {rise_transition ours rise_transition kit rise_transition current_ratio
+            fall_transition current_ratio} {format %.4f [dict get $slopes $class $key]}
+} -result {0.2584 0.3112 0.8301 0.9285}
+
+test kitrefflow-6.2 {a kit twice as steep gives half the current, not twice} -body {
+    format %.3f [dict get [kopje::flow::heavy_slopes {10 20} {rise_transition {1 2}} \
+        {rise_transition {1 3}}] rise_transition current_ratio]
+} -result 0.500
+
+test kitrefflow-6.3 {loads in the wrong order fail} -body {
+    kopje::flow::heavy_slopes {550 89.19} {rise_transition {1 2}} {rise_transition {1 2}}
+} -returnCodes error -result {slopes: the second load (89.19 pF) is not above the first (550 pF)}
+
+test kitrefflow-6.4 {a transition that does not grow with load fails} -body {
+    kopje::flow::heavy_slopes {10 20} {rise_transition {2 2}} {rise_transition {1 2}}
+} -returnCodes error -result {slopes: ours rise_transition does not grow with load (0 ns/pF)}
+
+test kitrefflow-6.5 {a garbled or missing figure fails} -body {
+    list [catch {kopje::flow::heavy_slopes {10 20} {rise_transition {1 NaN}} {rise_transition {1 2}}} m1] $m1 \
+        [catch {kopje::flow::heavy_slopes {10 20} {rise_transition {1}} {rise_transition {1 2}}} m2] $m2 \
+        [catch {kopje::flow::heavy_slopes {10 20} {rise_transition {1 2}} {fall_transition {1 2}}} m3] $m3 \
+        [catch {kopje::flow::heavy_slopes {10 x} {rise_transition {1 2}} {rise_transition {1 2}}} m4] $m4 \
+        [catch {kopje::flow::heavy_slopes {10 20} {} {}} m5] $m5
+} -result {1 {slopes: ours rise_transition transition "NaN" is not a positive number} 1 {slopes: ours rise_transition needs two transitions, not "1"} 1 {slopes: the kit gives no rise_transition} 1 {slopes: load "x" is not a number} 1 {slopes: no class to compare}}
+
+# corners of a Liberty view
+test kitrefflow-7.1 {a shipped corner takes its own kit file and header} -body {
+    set setting [kopje::flow::liberty_corner [kopje::pad::find gpiov2] ss_ss_100C_1v60_1v65]
+    list [file tail [dict get $setting kit_file]] [file tail [dict get $setting header_file]] \
+        [dict get $setting header operating_conditions name]
+} -result {sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_1v65.lib sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_1v65.lib ss_ss_1p60v_x_1p65v_100C}
+
+test kitrefflow-7.2 {the 1v8 typ corner has no kit file and its own conditions} -body {
+    set setting [kopje::flow::liberty_corner [kopje::pad::find gpiov2] tt_tt_025C_1v80_1v80]
+    set conditions [dict get $setting header operating_conditions]
+    list [dict get $setting kit_file] [file tail [dict get $setting header_file]] \
+        [dict get $conditions name] [dict get $conditions temperature] [dict get $conditions voltage] \
+        [dict get $setting corner supplies VDDIO] [dict get $setting corner supplies VCCD] \
+        [dict get $setting header slew_upper_threshold_pct_rise]
+} -result {{} sky130_fd_io__top_gpiov2_ss_ss_n40C_1v60_1v65.lib tt_tt_1p80v_x_1p80v_025C 25 1.80 1.80 1.80 80.000000}
+
+test kitrefflow-7.3 {the 1v8 max corner takes the header of the file its supplies come from} -body {
+    set setting [kopje::flow::liberty_corner [kopje::pad::find gpiov2] ff_ff_n40C_1v95_1v95]
+    list [dict get $setting kit_file] [file tail [dict get $setting header_file]] \
+        [dict get $setting header operating_conditions name]
+} -result {{} sky130_fd_io__top_gpiov2_ff_ss_n40C_1v95_1v95.lib ff_ff_1p95v_x_1p95v_n40C}
+
+test kitrefflow-7.4 {a mixed corner and an unknown one fail} -body {
+    list [catch {kopje::flow::liberty_corner [kopje::pad::find gpiov2] ff_ss_n40C_1v95_1v95} m1] $m1 \
+        [catch {kopje::flow::liberty_corner [kopje::pad::find gpiov2] nokit} m2] [string range $m2 0 46]
+} -result {1 {corner ff_ss_n40C_1v95_1v95 is not simulated: the combined library selects one process corner for all devices, so it cannot give ff and ss at once} 1 {no corner nokit; the shipped and product corner}}
+
+test kitrefflow-7.5 {the characterised view lies outside build/views} -body {
+    set path [kopje::flow::characterised_path {name gpiov2} sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_1v65]
+    list [lrange [file split $path] end-3 end] [expr {[string first /views/ $path] >= 0}]
+} -result {{build characterised gpiov2 sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_1v65.lib} 0}
+
 cleanupTests

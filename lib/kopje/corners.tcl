@@ -684,6 +684,74 @@ proc kopje::corners::product {stem {folder ""}} {
     return $corners
 }
 
+# The shipped file whose header conventions (thresholds, units, derating,
+# three-state resistances) a corner's Liberty takes: its own file, else
+# the file its supplies come from, else the nearest simulated shipped
+# corner without a suffix, by VDDIO, then VCCD, then temperature. A tie
+# that remains is an error.
+proc kopje::corners::header_source {corner shipped} {
+    if {[dict exists $corner file] && [dict get $corner file] ne ""} {
+        return [dict get $corner file]
+    }
+    if {[dict exists $corner supplies_from]
+            && [dict get $corner supplies_from] ni {"" rule}} {
+        return [dict get [find $shipped [dict get $corner supplies_from]] file]
+    }
+    set best ""
+    set tied {}
+    foreach candidate $shipped {
+        if {![dict get $candidate simulated] || [dict get $candidate suffix] ne ""} continue
+        set key [list [expr {round(1000 * abs([dict get $candidate vddio] - [dict get $corner vddio]))}] \
+            [expr {round(1000 * abs([dict get $candidate vccd] - [dict get $corner vccd]))}] \
+            [expr {round(10 * abs([dict get $candidate temp] - [dict get $corner temp]))}]]
+        if {$best eq "" || [nearer $key $best_key]} {
+            set best [dict get $candidate file]
+            set best_key $key
+            set tied {}
+        } elseif {$key eq $best_key} {
+            lappend tied [dict get $candidate file]
+        }
+    }
+    if {$best eq ""} {
+        error "corner [dict get $corner name]: no simulated shipped file to take the header from"
+    }
+    if {[llength $tied]} {
+        error "corner [dict get $corner name]: [join [concat $best $tied] { and }] are equally near,\
+            so the header's file is not decided"
+    }
+    return $best
+}
+
+# whether the distances A are nearer than B, compared in order
+proc kopje::corners::nearer {a b} {
+    foreach x $a y $b {
+        if {$x < $y} {
+            return 1
+        }
+        if {$x > $y} {
+            return 0
+        }
+    }
+    return 0
+}
+
+# The operating conditions' name of a corner, in the kit's form:
+# ss_ss_1p60v_x_1p65v_100C for ss_ss_100C_1v60_1v65.
+proc kopje::corners::conditions_name {corner} {
+    set temp [dict get $corner temp]
+    if {$temp < 0} {
+        set degrees n[format %02d [expr {-$temp}]]
+    } else {
+        set degrees [format %03d $temp]
+    }
+    set process [dict get $corner process]
+    if {[string first _ $process] < 0} {
+        set process ${process}_$process
+    }
+    return [format %s_%sv_x_%sv_%sC $process [string map {. p} [format %.2f [dict get $corner vccd]]] \
+        [string map {. p} [format %.2f [dict get $corner vddio]]] $degrees]
+}
+
 proc kopje::corners::same_value {a b} {
     if {[string is double -strict $a] && [string is double -strict $b]} {
         return [same $a $b]

@@ -51,7 +51,7 @@ namespace eval kopje::flow {
     # than this joins the grid, which keeps signoff's between-points rerun
     # inside its 5%.
     variable refine_limit 0.02
-    variable refine_count 8
+    variable refine_count 16
 }
 
 proc kopje::flow::build {args} {
@@ -218,13 +218,11 @@ proc kopje::flow::liberty {pad corner_name model grid_name {variant extraction}}
     }
     set name [dict get $pad name]
     set stem [dict get $pad liberty]
-    set corner [kopje::corners::find [kopje::corners::shipped $stem] $corner_name]
-    if {![dict get $corner simulated]} {
-        error "corner $corner_name is not simulated: [dict get $corner reason]"
-    }
-    set kit_file [kopje::kit::path io_lib [dict get $corner file]]
-    set header [kopje::corners::header $kit_file]
-    kit_agreement $pad $kit_file
+    set setting [liberty_corner $pad $corner_name]
+    set corner [dict get $setting corner]
+    set header [dict get $setting header]
+    set kit_file [dict get $setting kit_file]
+    kit_agreement $pad [dict get $setting header_file]
     set netlist [netlist $pad]
     if {$variant eq "schematic"} {
         set netlist [build netlist ${name}_schematic.spice]
@@ -403,12 +401,20 @@ proc kopje::flow::liberty {pad corner_name model grid_name {variant extraction}}
         $library_name.lib]
 
     # On the extraction, the view is written less the arcs that miss the
-    # kit comparison; the characterised view keeps them all.
+    # kit comparison; the characterised view keeps them all. Where the kit
+    # ships no file there is nothing to compare, and the lookup and
+    # three-state checks judge the written arcs.
     if {$variant eq "extraction"} {
         set characterised [characterised_path $pad $library_name]
         kopje::liberty::write $characterised $view
         log "wrote $characterised"
-        set view [kit_gate $pad $corner $model $view $characterised $netlist]
+        if {$kit_file ne ""} {
+            set view [kit_gate $pad $corner $model $view $characterised $netlist]
+        } else {
+            log "the kit ships no Liberty file at $corner_name, so no arc is compared with the kit;\
+                the header follows [file tail [dict get $setting header_file]], and\
+                kopje check lookup and kopje check threestate judge the arcs"
+        }
     }
     kopje::liberty::write $path $view
     log "wrote $path"
@@ -416,6 +422,40 @@ proc kopje::flow::liberty {pad corner_name model grid_name {variant extraction}}
     report $pad $corner $model $farads $points $runs $grid \
         [dict create disabled $pad_disabled extracted $extracted] $variant
     return $path
+}
+
+# The corner of a Liberty view with its header conventions. A shipped
+# corner takes both from its kit file (KIT_FILE). A product corner where
+# the kit ships no file takes its supplies and temperature from the
+# corner table and its header conventions from the shipped file that
+# kopje::corners::header_source names, with operating conditions named
+# the kit's way for this corner; its KIT_FILE is empty.
+proc kopje::flow::liberty_corner {pad corner_name} {
+    set stem [dict get $pad liberty]
+    set shipped [kopje::corners::shipped $stem]
+    foreach corner $shipped {
+        if {[dict get $corner name] ne $corner_name} continue
+        if {![dict get $corner simulated]} {
+            error "corner $corner_name is not simulated: [dict get $corner reason]"
+        }
+        set kit_file [kopje::kit::path io_lib [dict get $corner file]]
+        return [dict create corner $corner kit_file $kit_file header_file $kit_file \
+            header [kopje::corners::header $kit_file]]
+    }
+    set product [kopje::corners::product $stem]
+    set names [lmap corner [concat $shipped $product] {dict get $corner name}]
+    if {$corner_name ni $names} {
+        error "no corner $corner_name; the shipped and product corners are:\
+            [join [lsort -unique $names] {, }]"
+    }
+    set corner [kopje::corners::find $product $corner_name]
+    dict set corner suffix ""
+    set header_file [kopje::kit::path io_lib [kopje::corners::header_source $corner $shipped]]
+    set header [kopje::corners::header $header_file]
+    dict set header operating_conditions name [kopje::corners::conditions_name $corner]
+    dict set header operating_conditions temperature [dict get $corner temp]
+    dict set header operating_conditions voltage [dict get $corner vccd]
+    return [dict create corner $corner kit_file "" header_file $header_file header $header]
 }
 
 # where the views of a netlist variant go
@@ -826,7 +866,8 @@ proc kopje::flow::views {pad} {
 proc kopje::flow::check_setup {pad corner_name} {
     set name [dict get $pad name]
     set stem [dict get $pad liberty]
-    set corner [kopje::corners::find [kopje::corners::shipped $stem] $corner_name]
+    set setting [liberty_corner $pad $corner_name]
+    set corner [dict get $setting corner]
     set netlist [build netlist $name.spice]
     set liberty [build views $name liberty ${stem}_$corner_name.lib]
     foreach file [list $netlist $liberty] {
@@ -836,7 +877,7 @@ proc kopje::flow::check_setup {pad corner_name} {
     }
     pool_start
     return [dict create name $name pad_pin [dict get $pad pad] corner $corner \
-        header [kopje::corners::header [kopje::kit::path io_lib [dict get $corner file]]] \
+        header [dict get $setting header] kit_file [dict get $setting kit_file] \
         netlist $netlist liberty $liberty ports [ports $pad $netlist]]
 }
 

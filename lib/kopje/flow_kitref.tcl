@@ -16,7 +16,7 @@ namespace eval kopje::flow {
 
 # the characterised view: every arc measured, before the kit comparison
 proc kopje::flow::characterised_path {pad library_name} {
-    return [build views [dict get $pad name] characterised $library_name.lib]
+    return [build characterised [dict get $pad name] $library_name.lib]
 }
 
 # The kit comparison of every timing group in the characterised view of a
@@ -92,18 +92,7 @@ proc kopje::flow::kit_index {pad corner model netlist ours kit arc} {
     set header [kopje::corners::header [kopje::kit::path io_lib [dict get $corner file]]]
     set unit [dict get $header scale capacitance]
 
-    set our_slews [dict get $ours cell_rise index_1]
-    set middle [lindex $our_slews [expr {[llength $our_slews] / 2}]]
-    set slew ""
-    foreach candidate [dict get $kit cell_rise index_1] {
-        if {$candidate < [lindex $our_slews 0] || $candidate > [lindex $our_slews end]} continue
-        if {$slew eq "" || abs($candidate - $middle) < abs($slew - $middle)} {
-            set slew $candidate
-        }
-    }
-    if {$slew eq ""} {
-        error "kitref: no input transition of the kit's table lies inside ours"
-    }
+    set slew [kit_slew $ours $kit]
     set outside [lindex [dict get $kit cell_rise index_2] 0]
     set pin_capacitance [dict get $ours capacitance]
     set total [expr {$outside + $pin_capacitance}]
@@ -201,6 +190,9 @@ proc kopje::flow::kit_report_lines {pad corner model result variant} {
     foreach arc [dict get $result arcs] {
         lappend lines ""
         lappend lines "## [dict get $arc arc] ([dict get $arc type], when [dict get $arc when])"
+        lassign [kopje::kitref::worst_class [dict get $arc summary]] class magnitude
+        lappend lines [format "worst class %s, median error %.1f%%, %s" $class [expr {100 * $magnitude}] \
+            [expr {[kopje::kitref::passes [dict get $arc summary]] ? "passes" : "misses"}]]
         lappend lines {*}[kopje::kitref::report_lines [dict get $arc summary] [dict get $arc comparison]]
     }
     return $lines
@@ -233,6 +225,9 @@ proc kopje::flow::kitref_check {pad corner_name model {bench 0}} {
     }
     set setup [check_setup $pad $corner_name]
     dict with setup {}
+    if {$kit_file eq ""} {
+        error "kitref: the kit ships no Liberty file at $corner_name, so there is no table to compare"
+    }
     if {$bench} {
         set netlist [signoff_netlist]
         signoff_corner $corner
@@ -380,4 +375,226 @@ proc kopje::flow::pending_keys {} {
         lappend keys [lindex [split [string trim $line]] 0]
     }
     return $keys
+}
+
+# the kit's input transition nearest the middle of ours, inside ours
+proc kopje::flow::kit_slew {ours kit} {
+    set our_slews [dict get $ours cell_rise index_1]
+    set middle [lindex $our_slews [expr {[llength $our_slews] / 2}]]
+    set slew ""
+    foreach candidate [dict get $kit cell_rise index_1] {
+        if {$candidate < [lindex $our_slews 0] || $candidate > [lindex $our_slews end]} continue
+        if {$slew eq "" || abs($candidate - $middle) < abs($slew - $middle)} {
+            set slew $candidate
+        }
+    }
+    if {$slew eq ""} {
+        error "kitref: no input transition of the kit's table lies inside ours"
+    }
+    return $slew
+}
+
+# Slopes of the transitions between two loads, ours and the kit's. Past
+# the pre-driver's range an edge's transition grows as load over driver
+# current, so the kit's slope over ours is our current over the kit's
+# (the pullup's on the rise, the pulldown's on the fall). LOADS are the
+# two loads outside the pad in pF; OURS and KIT give each class its two
+# transitions in ns. Returns class -> ours, kit (ns/pF) and current ratio
+# (the kit's current over ours).
+proc kopje::flow::heavy_slopes {loads ours kit} {
+    if {[llength $loads] != 2} {
+        error "slopes: two loads are needed, not \"$loads\""
+    }
+    lassign $loads light heavy
+    foreach load $loads {
+        if {![string is double -strict $load]} {
+            error "slopes: load \"$load\" is not a number"
+        }
+    }
+    if {$heavy <= $light} {
+        error "slopes: the second load ($heavy pF) is not above the first ($light pF)"
+    }
+    set result [dict create]
+    dict for {class pair} $ours {
+        if {![dict exists $kit $class]} {
+            error "slopes: the kit gives no $class"
+        }
+        set slopes {}
+        foreach {who figures} [list ours $pair kit [dict get $kit $class]] {
+            if {[llength $figures] != 2} {
+                error "slopes: $who $class needs two transitions, not \"$figures\""
+            }
+            foreach figure $figures {
+                if {![string is double -strict $figure] || [catch {expr {$figure > 0}} positive]
+                        || !$positive} {
+                    error "slopes: $who $class transition \"$figure\" is not a positive number"
+                }
+            }
+            set slope [expr {double([lindex $figures 1] - [lindex $figures 0]) / ($heavy - $light)}]
+            if {$slope <= 0} {
+                error [format "slopes: %s %s does not grow with load (%.4g ns/pF)" $who $class $slope]
+            }
+            lappend slopes $slope
+        }
+        lassign $slopes our_slope kit_slope
+        dict set result $class [dict create ours $our_slope kit $kit_slope \
+            current_ratio [expr {$our_slope / $kit_slope}]]
+    }
+    if {![dict size $result]} {
+        error "slopes: no class to compare"
+    }
+    return $result
+}
+
+# The heavy-load slopes at a shipped corner: two runs of our netlist at
+# the kit's two heaviest loads less its pin capacitance outside the pad,
+# against the kit's own table at the same input transition.
+proc kopje::flow::kit_slopes {pad corner_name model} {
+    set setup [check_setup $pad $corner_name]
+    dict with setup {}
+    if {$kit_file eq ""} {
+        error "kitref: the kit ships no Liberty file at $corner_name, so there is no slope to compare"
+    }
+    set cell [dict get $pad subckt]
+    set characterised [characterised_path $pad "[dict get $pad liberty]_$corner_name"]
+    if {![file readable $characterised]} {
+        error "$characterised not found; run kopje liberty $name $corner_name first"
+    }
+    set when ""
+    foreach group [kopje::kitref::timing_groups $characterised $cell] {
+        if {[dict get $group related] eq "OUT" && [dict get $group pin] eq $pad_pin} {
+            set when [dict get $group when]
+        }
+    }
+    if {$when eq ""} {
+        error "kitref: $characterised has no OUT-to-$pad_pin arc"
+    }
+    set ours [kopje::kitref::our_timing $characterised $cell $pad_pin OUT]
+    set kit [kopje::kitref::kit_timing $kit_file $cell $pad_pin OUT combinational $when]
+    set slew [kit_slew $ours $kit]
+    set kit_loads [lrange [dict get $kit rise_transition index_2] end-1 end]
+    set kit_pin [dict get $kit capacitance]
+    set our_pin [dict get $ours capacitance]
+    set unit [dict get $header scale capacitance]
+    set time [dict get $header scale time]
+
+    set context [dict create pad $pad corner $corner netlist $netlist ports $ports model $model \
+        arc [list OUT $pad_pin] header $header grid [out_pad_grid $pad [list $slew]] \
+        pin_capacitance [expr {$our_pin * $unit}] label "$name heavy-load slope $corner_name"]
+    set requests {}
+    set outside {}
+    foreach load $kit_loads {
+        set load_outside [expr {$load - $kit_pin}]
+        lappend outside $load_outside
+        lappend requests [dict create tag $load context $context total [expr {$load_outside + $our_pin}]]
+    }
+    set measured [measure_many $requests]
+    set our_figures [dict create]
+    set kit_figures [dict create]
+    set runs {}
+    foreach load $kit_loads {
+        set point [lindex [dict get $measured $load points] 0]
+        dict lappend our_figures rise_transition [expr {[dict get $point rise transition] / $time}]
+        dict lappend our_figures fall_transition [expr {[dict get $point fall transition] / $time}]
+        foreach class {rise_transition fall_transition} {
+            dict lappend kit_figures $class [kopje::kitref::lookup [dict get $kit $class] $slew $load]
+        }
+        lappend runs [lindex [dict get $measured $load runs] end 1]
+    }
+    set slopes [heavy_slopes $outside $our_figures $kit_figures]
+
+    set lines [list "# $name heavy-load slopes against the kit, $corner_name, model $model" \
+        "# generated by kopje-io (bin/kopje check kitslope $name $corner_name)" \
+        "kit file: [file tail $kit_file]" \
+        [format "input transition %s ns; loads outside the pad %.5g pF and %.5g pF (the kit's\
+            %.5g pF and %.5g pF less its pin capacitance %.5g pF)" $slew {*}$outside {*}$kit_loads $kit_pin] \
+        "" [format "%-16s %9s %9s %9s %9s %10s %10s %8s" class ours_light ours_heavy kit_light \
+            kit_heavy ours_ns/pF kit_ns/pF current]]
+    dict for {class figures} $slopes {
+        lappend lines [format "%-16s %9.3f %9.3f %9.3f %9.3f %10.4f %10.4f %8.3f" $class \
+            {*}[dict get $our_figures $class] {*}[dict get $kit_figures $class] \
+            [dict get $figures ours] [dict get $figures kit] [dict get $figures current_ratio]]
+    }
+    lappend lines "" "current: the kit's driver current over ours, our slope over the kit's\
+        (the pullup's on the rise, the pulldown's on the fall)"
+    lappend lines "" "## runs"
+    foreach load $kit_loads {
+        set result [lindex [dict get $measured $load runs] end 1]
+        lappend lines [format "load %.5g pF: key %s, methods %s, %s" $load \
+            [string range [dict get $result key] 0 15] [join [dict get $result methods] ,] \
+            [expr {[dict get $result cached] ? "cached" : "ran"}]]
+    }
+    write_report $name kitslope_$corner_name.txt $lines
+    puts [join $lines \n]
+    return $slopes
+}
+
+# The kit's suffixed files against their twins. Where a suffixed file
+# gives every arc we compare exactly the twin's tables, its corner is
+# compared once, at the twin. Every other difference is listed.
+proc kopje::flow::twins_check {pad} {
+    set name [dict get $pad name]
+    set stem [dict get $pad liberty]
+    set cell [dict get $pad subckt]
+    set shipped [kopje::corners::shipped $stem]
+    set lines [list "# $name: the kit's suffixed Liberty files against their twins" \
+        "# generated by kopje-io (bin/kopje check twins $name)"]
+    set problems {}
+    set pairs 0
+    foreach corner $shipped {
+        set suffix [dict get $corner suffix]
+        if {$suffix eq ""} continue
+        incr pairs
+        set corner_name [dict get $corner name]
+        set base_name [string range $corner_name 0 end-[expr {[string length $suffix] + 1}]]
+        set base [kopje::corners::find $shipped $base_name]
+        set path [kopje::kit::path io_lib [dict get $corner file]]
+        set twin [kopje::kit::path io_lib [dict get $base file]]
+        set result [kopje::kitref::twin_differences $path $twin $cell]
+        set differences [dict get $result differences]
+        lappend lines "" "## $corner_name against $base_name"
+        lappend lines "[dict get $result tables] tables found in both files compared,\
+            [llength $differences] differences"
+        foreach difference $differences {
+            lappend lines "  $difference"
+        }
+
+        # the arcs we compare
+        set characterised [characterised_path $pad ${stem}_$base_name]
+        if {![file readable $characterised]} {
+            error "twins: $characterised not found, so the arcs compared at $base_name are not known;\
+                run kopje liberty $name $base_name first"
+        }
+        set groups [kopje::kitref::timing_groups $characterised $cell]
+        if {![llength $groups]} {
+            error "twins: $characterised holds no timing group"
+        }
+        set unequal {}
+        foreach group $groups {
+            dict with group {}
+            set ours [dict remove [kopje::kitref::kit_timing $path $cell $pin $related $type $when] line]
+            set theirs [dict remove [kopje::kitref::kit_timing $twin $cell $pin $related $type $when] line]
+            if {$ours ne $theirs} {
+                lappend unequal "$related-$pin"
+            }
+        }
+        if {[llength $unequal]} {
+            lappend problems "$corner_name gives [join $unequal {, }] other tables than $base_name,\
+                so it needs a comparison of its own"
+            lappend lines "compared arcs: [join $unequal {, }] differ from the twin's"
+        } else {
+            lappend lines "compared arcs: [join [lmap group $groups {format %s-%s [dict get $group related]\
+                [dict get $group pin]}] {, }] equal to the twin's, so $corner_name is compared once, at\
+                $base_name"
+        }
+    }
+    if {!$pairs} {
+        error "twins: no kit file of $stem carries a suffix"
+    }
+    write_report $name twins.txt $lines
+    puts [join $lines \n]
+    if {[llength $problems]} {
+        error "twins: [join $problems {; }]"
+    }
+    return $lines
 }

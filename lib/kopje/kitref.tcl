@@ -78,6 +78,9 @@ proc kopje::kitref::kit_timing {path cell pin related type when} {
             lappend matches $group
         }
     }
+    if {![llength $seen]} {
+        error "kitref: $path has no $type timing group of pin $pin related to $related at all"
+    }
     if {![llength $matches]} {
         error "kitref: $path has no $type timing group of pin $pin related to $related with when\
             \"$when\"; its conditions are: [join $seen {; }]"
@@ -434,4 +437,290 @@ proc kopje::kitref::report_lines {summary comparison} {
         lappend lines "  [llength $where] points: $reason ([join [lrange $where 0 2] {, }][expr {[llength $where] > 3 ? ", ..." : ""}])"
     }
     return $lines
+}
+
+# A written number in a form that compares exactly, as sign, significant
+# digits and exponent. So 1.2345 and 1.23450 agree, and no rounding to
+# doubles hides a change in a last digit.
+proc kopje::kitref::decimal {word} {
+    regexp {^([-+]?)([0-9]*)\.?([0-9]*)(?:[eE]([-+]?[0-9]+))?$} $word -> sign whole fraction exponent
+    set digits [string trimleft $whole$fraction 0]
+    if {$digits eq ""} {
+        return 0
+    }
+    set power [expr {($exponent eq "" ? 0 : [scan $exponent %d]) - [string length $fraction]}]
+    set trimmed [string trimright $digits 0]
+    incr power [expr {[string length $digits] - [string length $trimmed]}]
+    return [expr {$sign eq "-" ? "-" : ""}]${trimmed}e$power
+}
+
+# One table group inside a timing group: its template and each index and
+# its values as rows of written numbers
+proc kopje::kitref::twin_table {path group} {
+    set name [dict get $group name]
+    set table [dict create template [join [dict get $group args] ", "] line [dict get $group line]]
+    foreach statement [dict get $group body] {
+        set part [dict get $statement name]
+        set line [dict get $statement line]
+        if {[dict get $statement kind] ne "complex" || $part ni {index_1 index_2 index_3 values}} {
+            error "kitref: $path line $line: $name holds [dict get $statement kind] $part,\
+                which the twin comparison cannot read"
+        }
+        if {[dict exists $table $part]} {
+            error "kitref: $path line $line: a second $part in $name"
+        }
+        set rows {}
+        foreach text [dict get $statement args] row_line [dict get $statement lines] {
+            if {$row_line eq ""} {
+                set row_line $line
+            }
+            lappend rows [kopje::liberty::numbers $path $row_line "$part of $name" $text]
+        }
+        dict set table $part $rows
+    }
+    if {![dict exists $table values]} {
+        error "kitref: $path line [dict get $group line]: $name has no values"
+    }
+    return $table
+}
+
+# The units and the timing groups of CELL in one file. The groups are
+# keyed by pin, related pin, timing type and when, spaces collapsed, and
+# each holds its timing sense, line and tables.
+proc kopje::kitref::twin_groups {path cell} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "kitref: no file $path"
+    }
+    set library [kopje::liberty::parse $path]
+    set cell_group [named $path [dict get $library body] cell $cell "in the library"]
+
+    # units, the load unit's number compared as a number
+    set time [value $path $library time_unit]
+    set units [dict create time_unit [list $time $time] capacitive_load_unit {}]
+    set found [kopje::liberty::find [dict get $library body] complex capacitive_load_unit]
+    if {[llength $found] > 1} {
+        error "kitref: $path line [dict get [lindex $found 1] line]: a second capacitive_load_unit"
+    }
+    if {[llength $found]} {
+        set written [dict get [lindex $found 0] args]
+        set canonical $written
+        if {[llength $written] == 2 && [kopje::liberty::is_number [lindex $written 0]]} {
+            set canonical [list [decimal [lindex $written 0]] [string tolower [lindex $written 1]]]
+        }
+        dict set units capacitive_load_unit [list [join $written ", "] $canonical]
+    }
+
+    # pins, those of buses and the buses themselves
+    set holders [kopje::liberty::find [dict get $cell_group body] group pin]
+    foreach bus [kopje::liberty::find [dict get $cell_group body] group bus] {
+        lappend holders {*}[kopje::liberty::find [dict get $bus body] group pin] $bus
+    }
+
+    set groups [dict create]
+    foreach holder $holders {
+        set pin [join [dict get $holder args] ", "]
+        foreach group [kopje::liberty::find [dict get $holder body] group timing] {
+            set key [list $pin]
+            foreach name {related_pin timing_type when} {
+                lappend key [regsub -all {\s+} [string trim [value $path $group $name]] " "]
+            }
+            set tables [dict create]
+            foreach statement [dict get $group body] {
+                if {[dict get $statement kind] ne "group"} {
+                    continue
+                }
+                set name [dict get $statement name]
+                if {[dict exists $tables $name]} {
+                    error "kitref: $path line [dict get $statement line]: a second $name in the\
+                        timing group at line [dict get $group line]"
+                }
+                dict set tables $name [twin_table $path $statement]
+            }
+            dict lappend groups $key [dict create sense [value $path $group timing_sense] \
+                line [dict get $group line] tables $tables]
+        }
+    }
+    if {![dict size $groups]} {
+        error "kitref: $path has no timing group in cell $cell"
+    }
+    return [dict create units $units groups $groups]
+}
+
+# how a part's rows are laid out, for a sentence
+proc kopje::kitref::shape {part rows} {
+    if {$part ne "values"} {
+        return "[llength [concat {*}$rows]] points"
+    }
+    set lengths [lsort -unique [lmap row $rows {llength $row}]]
+    if {[llength $lengths] == 1} {
+        return "[llength $rows]x$lengths"
+    }
+    return "rows of [join [lmap row $rows {llength $row}] {, }]"
+}
+
+# Differences of one index or the values of a table, number by number
+proc kopje::kitref::part_differences {where part first second names} {
+    lassign $names one two
+    set shapes [list [shape $part $first] [shape $part $second]]
+    if {[lindex $shapes 0] ne [lindex $shapes 1]} {
+        return [list "$where $part is [lindex $shapes 0] in $one and [lindex $shapes 1] in $two"]
+    }
+    if {$part ne "values"} {
+        set first [list [concat {*}$first]]
+        set second [list [concat {*}$second]]
+    }
+    set found {}
+    set row 0
+    foreach row_1 $first row_2 $second {
+        incr row
+        set column 0
+        foreach a $row_1 b $row_2 {
+            incr column
+            if {[decimal $a] ne [decimal $b]} {
+                set at [expr {$part eq "values" ? "value $row,$column" : "$part point $column"}]
+                lappend found "$where $at is $a in $one and $b in $two"
+            }
+        }
+    }
+    return $found
+}
+
+# A timing group's key as a reader would name it
+proc kopje::kitref::describe {key} {
+    lassign $key pin related type when
+    set text [expr {$related eq "" ? "$pin with no related pin" : "$pin from $related"}]
+    if {$type ne ""} {
+        append text " $type"
+    }
+    if {$when ne ""} {
+        append text " (when $when)"
+    }
+    return $text
+}
+
+# Compare the timing groups of CELL in a kit file and its twin, table by
+# table and number by number as written. Returns a dict of tables, the
+# count of tables found in both, and differences, one sentence each.
+proc kopje::kitref::twin_differences {path twin cell} {
+    set names [list [file tail $path] [file tail $twin]]
+    if {[lindex $names 0] eq [lindex $names 1]} {
+        set names [list $path $twin]
+    }
+    lassign $names one two
+    set first [twin_groups $path $cell]
+    set second [twin_groups $twin $cell]
+    set differences {}
+
+    # units
+    foreach unit {time_unit capacitive_load_unit} {
+        lassign [dict get $first units $unit] written_1 canonical_1
+        lassign [dict get $second units $unit] written_2 canonical_2
+        if {$canonical_1 ne $canonical_2} {
+            lappend differences "$unit is ($written_1) in $one and ($written_2) in $two"
+        }
+    }
+
+    # timing groups in the first file's order, then those of the twin only
+    set groups_1 [dict get $first groups]
+    set groups_2 [dict get $second groups]
+    set keys [dict keys $groups_1]
+    foreach key [dict keys $groups_2] {
+        if {![dict exists $groups_1 $key]} {
+            lappend keys $key
+        }
+    }
+    set tables 0
+    foreach key $keys {
+        set list_1 [expr {[dict exists $groups_1 $key] ? [dict get $groups_1 $key] : {}}]
+        set list_2 [expr {[dict exists $groups_2 $key] ? [dict get $groups_2 $key] : {}}]
+        set count [expr {max([llength $list_1], [llength $list_2])}]
+        for {set number 1} {$number <= $count} {incr number} {
+            set where [describe $key]
+            if {$count > 1} {
+                append where ", group $number of its kind"
+            }
+            set group_1 [lindex $list_1 $number-1]
+            set group_2 [lindex $list_2 $number-1]
+            if {$group_2 eq ""} {
+                lappend differences "$where: the timing group at line [dict get $group_1 line] of\
+                    $one has none in $two"
+                continue
+            }
+            if {$group_1 eq ""} {
+                lappend differences "$where: the timing group at line [dict get $group_2 line] of\
+                    $two has none in $one"
+                continue
+            }
+            if {[dict get $group_1 sense] ne [dict get $group_2 sense]} {
+                lappend differences "$where: timing_sense is \"[dict get $group_1 sense]\" in $one\
+                    and \"[dict get $group_2 sense]\" in $two"
+            }
+
+            # tables of the pair
+            set tables_1 [dict get $group_1 tables]
+            set tables_2 [dict get $group_2 tables]
+            set kinds [dict keys $tables_1]
+            foreach kind [dict keys $tables_2] {
+                if {![dict exists $tables_1 $kind]} {
+                    lappend kinds $kind
+                }
+            }
+            foreach kind $kinds {
+                if {![dict exists $tables_2 $kind]} {
+                    lappend differences "$where: $kind at line [dict get $tables_1 $kind line] of $one\
+                        has none in $two"
+                    continue
+                }
+                if {![dict exists $tables_1 $kind]} {
+                    lappend differences "$where: $kind at line [dict get $tables_2 $kind line] of $two\
+                        has none in $one"
+                    continue
+                }
+                incr tables
+                set table_1 [dict get $tables_1 $kind]
+                set table_2 [dict get $tables_2 $kind]
+                if {[dict get $table_1 template] ne [dict get $table_2 template]} {
+                    lappend differences "$where: $kind template is [dict get $table_1 template] in\
+                        $one and [dict get $table_2 template] in $two"
+                }
+                foreach part {index_1 index_2 index_3 values} {
+                    set has_1 [dict exists $table_1 $part]
+                    set has_2 [dict exists $table_2 $part]
+                    if {$has_1 && $has_2} {
+                        lappend differences {*}[part_differences "$where: $kind" $part \
+                            [dict get $table_1 $part] [dict get $table_2 $part] $names]
+                    } elseif {$has_1 || $has_2} {
+                        lappend differences "$where: $kind has $part in [expr {$has_1 ? $one : $two}]\
+                            only"
+                    }
+                }
+            }
+        }
+    }
+    return [dict create tables $tables differences $differences]
+}
+
+# The class whose median magnitude is greatest, with that figure, from a
+# summary of summarise. Of equal figures the first class in the summary
+# wins.
+proc kopje::kitref::worst_class {summary} {
+    if {![dict size $summary]} {
+        error "kitref: the worst class of an empty summary"
+    }
+    set found ""
+    dict for {class entry} $summary {
+        if {![dict exists $entry median_magnitude]} {
+            error "kitref: class $class of the summary has no median_magnitude"
+        }
+        set figure [dict get $entry median_magnitude]
+        if {![string is double -strict $figure] || $figure != $figure || $figure < 0
+                || $figure == Inf} {
+            error "kitref: class $class has the median magnitude \"$figure\", which is not a\
+                finite magnitude"
+        }
+        if {$found eq "" || $figure > [lindex $found 1]} {
+            set found [list $class $figure]
+        }
+    }
+    return $found
 }
