@@ -58,10 +58,15 @@ measured PAD capacitance or was refined for a PAD capacitance more than 2%
 away from it. At this corner the refined load index is 2.08, 2.81, 3.54,
 5, 8.75, 12.5 and 20 pF, so CI runs seven delay decks.
 
-At the kit comparison's other shipped corners the release run refines a
-grid that reaches 100 pF (``kopje liberty gpiov2 CORNER strong_fast
-release``): the first point, 5, 20 and 100 pF, refined the same way. Its
-axes are committed under ``views/gpiov2/`` too, where the release
+At the 1v8 family's typ and max corners and at the kit comparison's other
+shipped corners the release run refines a grid that reaches 100 pF
+(``kopje liberty gpiov2 CORNER strong_fast release``): the first point, 5,
+20 and 100 pF, refined the same way. Where the kit's input transitions run
+past 1.5 ns, the slew axis takes the kit's last one too. At the low-VCCD
+ss corners (VCCD 1.35 V and 1.40 V) the kit's axis is 0.01, 0.84, 1.67,
+2.5, 3.34, 4.17 and 5 ns, so a grid that ended at 1.5 ns would compare its
+0.84 ns row alone; there our axis is 0.1, 0.5, 1.5 and 5 ns. The axes are
+committed under ``views/gpiov2/`` too, where the release
 configuration's ``rebuilt`` check holds them. The refined load index is
 2.02, 3.51, 5, 8.75, 12.5, 20, 30, 40, 60 and 100 pF at
 ``tt_tt_025C_1v80_3v30``, 2.05, 3.525, 5, 8.75, 12.5, 20, 30, 40, 60 and 100 pF at

@@ -257,4 +257,15 @@ test kitrefflow-7.5 {the characterised view lies outside build/views} -body {
     list [lrange [file split $path] end-3 end] [expr {[string first /views/ $path] >= 0}]
 } -result {{build characterised gpiov2 sky130_fd_io__top_gpiov2_ss_ss_100C_1v60_1v65.lib} 0}
 
+test kitrefflow-7.6 {the release slew axis reaches the kit's last transition, and only past ours} -body {
+    list [kopje::flow::reach_kit {0.1 0.5 1.5} {0.01 0.84 1.67 5}] \
+        [kopje::flow::reach_kit {0.1 0.5 1.5} {0.01 0.26 1.5}] \
+        [kopje::flow::reach_kit {0.1 0.5 1.5} {0.01 1.4999}] \
+        [kopje::flow::reach_kit {0.1 0.5 1.5} {0.01 1.5001}]
+} -result {{0.1 0.5 1.5 5} {0.1 0.5 1.5} {0.1 0.5 1.5} {0.1 0.5 1.5 1.5001}}
+
+test kitrefflow-7.7 {an empty or garbled kit axis fails} -body {
+    list [catch {kopje::flow::reach_kit {0.1 0.5 1.5} {}} m1] $m1 [catch {kopje::flow::reach_kit {0.1 1.5} {0.01 x}}]
+} -result {1 {input transitions "0.1 0.5 1.5" and the kit's "" must end in numbers} 1}
+
 cleanupTests

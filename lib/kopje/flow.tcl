@@ -25,7 +25,7 @@ namespace eval kopje::flow {
     variable grids {
         ci      {committed 1}
         refine  {index_1 {0.1 0.5 1.5} index_2 {5 20} refine 1}
-        release {index_1 {0.1 0.5 1.5} index_2 {5 20 100} refine 1}
+        release {index_1 {0.1 0.5 1.5} index_2 {5 20 100} refine 1 kit_slews 1}
     }
 
     # The characterised netlist is the reduced extraction. The schematic
@@ -263,6 +263,19 @@ proc kopje::flow::liberty {pad corner_name model grid_name {variant extraction}}
         (driver off, input buffer enabled)"
     set grid [resolve_grid $pad $corner_name $model $grid_name $pad_capacitance]
 
+    # At the kit's low-VCCD corners its input transitions reach 5 ns, and
+    # a slew axis that ends at 1.5 ns would leave all but one of its rows
+    # uncompared, so the release grid reaches the kit's last transition.
+    lassign [kopje::liberty::when [concat {OE_N 0} $levels]] when sdf_cond
+    if {$kit_file ne "" && [dict exists $grids $grid_name kit_slews]} {
+        set kit [kopje::kitref::kit_timing $kit_file [dict get $pad subckt] $pad_pin OUT combinational $when]
+        set slews [reach_kit [dict get $grid index_1] [dict get $kit cell_rise index_1]]
+        if {$slews ne [dict get $grid index_1]} {
+            dict set grid index_1 $slews
+            log "input transitions $slews ns, to the kit's last at $corner_name"
+        }
+    }
+
     # OUT to PAD tables, one deck a load point
     set arc [list OUT $pad_pin]
     set arc_grid [out_pad_grid $pad [dict get $grid index_1]]
@@ -347,7 +360,6 @@ proc kopje::flow::liberty {pad corner_name model grid_name {variant extraction}}
     }
 
     # the cell
-    lassign [kopje::liberty::when [concat {OE_N 0} $levels]] when sdf_cond
     set template [format "kopje_delay_%dx%d" [llength [dict get $grid index_1]] [llength [dict get $grid index_2]]]
     set timing [dict merge [dict create related_pin OUT timing_type combinational \
         timing_sense positive_unate when $when sdf_cond $sdf_cond template $template \
@@ -456,6 +468,18 @@ proc kopje::flow::liberty_corner {pad corner_name} {
     dict set header operating_conditions temperature [dict get $corner temp]
     dict set header operating_conditions voltage [dict get $corner vccd]
     return [dict create corner $corner kit_file "" header_file $header_file header $header]
+}
+
+# an input transition axis taken on to the kit's last transition
+proc kopje::flow::reach_kit {slews kit_slews} {
+    set kit_last [lindex $kit_slews end]
+    if {![string is double -strict $kit_last] || ![string is double -strict [lindex $slews end]]} {
+        error "input transitions \"$slews\" and the kit's \"$kit_slews\" must end in numbers"
+    }
+    if {$kit_last > [lindex $slews end]} {
+        lappend slews $kit_last
+    }
+    return $slews
 }
 
 # where the views of a netlist variant go
