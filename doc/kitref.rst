@@ -99,6 +99,29 @@ stands for an arc that now passes. It runs in CI at
 ``ss_ss_100C_1v60_1v65`` and prints its report. As the ``kitref`` bench of
 both signoff configurations it prints the count of written arcs that miss,
 and the ``kit_median`` row holds it to zero at every shipped corner.
+Each arc's report names its worst class, the one with the largest median
+error.
+
+Corners compared
+----------------
+
+The kit ships 21 gpiov2 Liberty files. The combined library sets every
+device to one process corner, so it reproduces the 11 whose two halves are
+equal and none of the ten mixed ones (ff_ss and ss_ff), which stand in
+``signoff/pending`` by name as not simulated. Of the 11, two are the kit's
+``_nointpwr`` copies of ``ss_ss_n40C_1v60_1v65`` and
+``ff_ff_n40C_1v95_5v50``. ``bin/kopje check twins gpiov2`` compares every
+timing group of the two files, table by table and number by number as
+written (``kopje::kitref::twin_differences``). The 249 tables at
+``ss_ss_n40C_1v60_1v65`` and the 241 at ``ff_ff_n40C_1v95_5v50`` that both
+files hold are equal, and each ``_nointpwr`` file lacks the same two
+single-value checks of its twin (``non_seq_hold_falling`` of ENABLE_VDDIO
+from ENABLE_H and ``non_seq_hold_rising`` of ENABLE_H from ENABLE_VDDIO).
+The OUT-to-PAD tables are equal, so each twin is compared once, at its base
+corner, and that leaves nine operating points. Each takes its supplies and
+temperature from its own file. ``ss_ss_100C_1v60_1v65`` is compared in CI
+on its committed grid, and the release run compares the other eight on the
+release grid to 100 pF.
 
 Results
 -------

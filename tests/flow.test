@@ -113,9 +113,9 @@ test flow-4.1 {a check before the views are built fails clearly} -body {
     kopje::flow::check_setup $pad ss_ss_100C_1v60_1v65
 } -returnCodes error -match glob -result {*nopad.spice not found; run kopje views nopad first}
 
-test flow-4.2 {a check at a corner the kit does not ship fails clearly} -body {
-    kopje::flow::check_setup [kopje::pad::find gpiov2] tt_tt_025C_1v80_1v80
-} -returnCodes error -match glob -result {*tt_tt_025C_1v80_1v80*}
+test flow-4.2 {a check at a mixed corner, which no view reproduces, fails clearly} -body {
+    kopje::flow::check_setup [kopje::pad::find gpiov2] ff_ss_n40C_1v95_1v95
+} -returnCodes error -match glob -result {corner ff_ss_n40C_1v95_1v95 is not simulated: *}
 
 test flow-4.3 {an unknown netlist variant fails before any run} -body {
     kopje::flow::liberty [kopje::pad::find gpiov2] ss_ss_100C_1v60_1v65 strong_fast refine layout
@@ -270,5 +270,22 @@ test flow-7.6 {the bench outside signoff fails} -body {
         kopje::flow::signoff_netlist
     }
 } -returnCodes error -match glob -result {SIGNOFF_NETLIST is not set*}
+
+test flow-shunt-1 {the shunt goes in after the solver option, once} -body {
+    kopje::flow::shunted "* title\n.option method=gear\n.option klu\n.tran 1n 10n\n.end"
+} -result "* title\n.option method=gear\n.option klu\n.option rshunt=1e12\n.tran 1n 10n\n.end"
+
+test flow-shunt-2 {a deck without the solver option fails} -body {
+    kopje::flow::shunted "* title\n.tran 1n 10n\n.end"
+} -returnCodes error -result {the deck has no .option klu line to put the shunt after}
+
+test flow-shunt-3 {a failed run's log is read, and a missing one is empty} -body {
+    set path [file join [tcltest::configure -tmpdir] shunt_run.log]
+    set channel [open $path w]
+    puts -nonewline $channel "initial timepoint: trouble with node"
+    close $channel
+    list [kopje::flow::read_log [dict create log $path]] [kopje::flow::read_log [dict create log $path.none]] \
+        [kopje::flow::read_log {}]
+} -result {{initial timepoint: trouble with node} {} {}}
 
 cleanupTests

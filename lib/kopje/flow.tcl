@@ -719,6 +719,9 @@ proc kopje::flow::measure_many {requests} {
                 [dict get $context arc] [dict get $context header] [dict get $context grid] \
                 [expr {$total * $unit}] [dict get $context pin_capacitance] $window $solver] \
                 deck plan swings
+            if {[dict exists $request shunted]} {
+                set deck [shunted $deck]
+            }
             set id [kopje::pool::submit $deck -temp [dict get $context corner temp] \
                 -label "[dict get $context label] load $total"]
             lappend jobs [dict merge $request [dict create id $id plan $plan swings $swings]]
@@ -729,6 +732,15 @@ proc kopje::flow::measure_many {requests} {
             set context [dict get $job context]
             set arc [dict get $context arc]
             set total [dict get $job total]
+            set result [kopje::pool::result [dict get $job id]]
+            if {[dict get $result status] ne "ok" && ![dict exists $job shunted]
+                    && [string match "*initial timepoint*" [read_log $result]]} {
+                log "[dict get $context label] load $total: the transient's first step failed;\
+                    running it again with rshunt = $kopje::flow::rescue_rshunt ohm"
+                dict set job shunted 1
+                lappend pending [dict remove $job id plan swings]
+                continue
+            }
             set result [ok_result [dict get $job id]]
             set tag [dict get $job tag]
             if {![dict exists $measured $tag]} {
@@ -798,6 +810,48 @@ proc kopje::flow::find_point {points slew load unit} {
 
 proc kopje::flow::same_load {point load unit} {
     return [expr {abs([dict get $point total] - $load * $unit) <= 1e-9 * $load * $unit}]
+}
+
+# At the 1v8 family's typ and max corners some decks find their operating
+# point and then fail the transient's first step on an internal node of
+# the extraction. A shunt of 1e12 ohm from every node to ground lets them
+# start; it draws 2 pA at 2 V, far below any current a table holds.
+variable kopje::flow::rescue_rshunt 1e12
+
+proc kopje::flow::shunted {deck} {
+    variable rescue_rshunt
+    set lines [split $deck \n]
+    set index [lsearch -regexp $lines {^\.option klu\s*$}]
+    if {$index < 0} {
+        error "the deck has no .option klu line to put the shunt after"
+    }
+    return [join [linsert $lines [expr {$index + 1}] ".option rshunt=$rescue_rshunt"] \n]
+}
+
+# One deck on the pool, run again with the shunt if its transient's first
+# step fails.
+proc kopje::flow::run_rescued {deck temp label} {
+    variable rescue_rshunt
+    set id [kopje::pool::submit $deck -temp $temp -label $label]
+    kopje::pool::wait $id
+    set result [kopje::pool::result $id]
+    if {[dict get $result status] ne "ok" && [string match "*initial timepoint*" [read_log $result]]} {
+        log "$label: the transient's first step failed; running it again with rshunt = $rescue_rshunt ohm"
+        set id [kopje::pool::submit [shunted $deck] -temp $temp -label "$label, shunted"]
+        kopje::pool::wait $id
+    }
+    return [ok_result $id]
+}
+
+# the ngspice log of a finished run, or nothing
+proc kopje::flow::read_log {result} {
+    if {![dict exists $result log] || ![file readable [dict get $result log]]} {
+        return ""
+    }
+    set channel [open [dict get $result log] r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 proc kopje::flow::ok_result {id} {
@@ -1041,8 +1095,7 @@ proc kopje::flow::threestate_check {pad corner_name model} {
     dict with setup {}
     lassign [kopje::arcs::threestate_deck $pad $corner $netlist $ports $model OUT OE_N $pad_pin \
         $fixed_ports $threestate_states $threestate_step $threestate_pull] deck plan
-    set result [kopje::pool::run $deck -temp [dict get $corner temp] \
-        -label "$name three-state check $corner_name"]
+    set result [run_rescued $deck [dict get $corner temp] "$name three-state check $corner_name"]
     set data [kopje::spiceout::read_table [dict get $result tables threestate]]
     set rows [kopje::arcs::threestate_judge [kopje::spiceout::column $data time] \
         [kopje::spiceout::column $data "v([kopje::deck::node $pad_pin])"] $plan $threestate_limit]
