@@ -91,6 +91,20 @@ index less the written capacitance is exactly the load each run had
 outside the pad. The figure with the buffer disabled is reported beside
 it.
 
+Decks that fail their first step
+--------------------------------
+
+At ``ff_ff_n40C_1v95_1v95`` most OUT-to-PAD decks find their operating
+point and then stop at the transient's first step ("timestep too small;
+initial timepoint") on an internal node of the extraction, and so does the
+three-state check at ``tt_tt_025C_1v80_1v80`` and at
+``ss_ss_n40C_1v60_1v65``. A probe of one such deck ran through with any of
+``.option gmin=1e-10``, ``.option rshunt=1e12`` or a reltol of 1e-3. The
+flow runs a deck that fails this way once more with ``rshunt=1e12`` (a
+1e12 ohm shunt from every node to ground, 2 pA at 2 V) and logs it. The
+shunt goes only into decks that need it, so the cached runs of every other
+corner stay valid. A deck that still fails stops the run.
+
 Characterised and written views
 -------------------------------
 
