@@ -696,6 +696,7 @@ proc kopje::flow::measure_loads {context loads} {
 # context of its arc and the total load in library units. Returns tag ->
 # {points runs}.
 proc kopje::flow::measure_many {requests} {
+    variable shunted_labels
     variable window_base
     variable window_per_farad
     variable window_doublings
@@ -719,7 +720,7 @@ proc kopje::flow::measure_many {requests} {
                 [dict get $context arc] [dict get $context header] [dict get $context grid] \
                 [expr {$total * $unit}] [dict get $context pin_capacitance] $window $solver] \
                 deck plan swings
-            if {[dict exists $request shunted]} {
+            if {[dict exists $request shunted] || [dict get $context label] in $shunted_labels} {
                 set deck [shunted $deck]
             }
             set id [kopje::pool::submit $deck -temp [dict get $context corner temp] \
@@ -736,8 +737,12 @@ proc kopje::flow::measure_many {requests} {
             if {[dict get $result status] ne "ok" && ![dict exists $job shunted]
                     && [string match "*initial timepoint*" [read_log $result]]} {
                 log "[dict get $context label] load $total: the transient's first step failed;\
-                    running it again with rshunt = $kopje::flow::rescue_rshunt ohm"
+                    running it again with rshunt = $kopje::flow::rescue_rshunt ohm, and the\
+                    later decks of this arc and corner with it from the start"
                 dict set job shunted 1
+                if {[dict get $context label] ni $shunted_labels} {
+                    lappend shunted_labels [dict get $context label]
+                }
                 lappend pending [dict remove $job id plan swings]
                 continue
             }
@@ -817,6 +822,12 @@ proc kopje::flow::same_load {point load unit} {
 # the extraction. A shunt of 1e12 ohm from every node to ground lets them
 # start; it draws 2 pA at 2 V, far below any current a table holds.
 variable kopje::flow::rescue_rshunt 1e12
+
+# Without the shunt one such deck (8.75 pF at ff_ff_n40C_1v95_1v95) ran
+# ngspice's transient operating point for over half an hour, so once a
+# deck of an arc and corner has needed the shunt, its later decks start
+# with it.
+variable kopje::flow::shunted_labels {}
 
 proc kopje::flow::shunted {deck} {
     variable rescue_rshunt

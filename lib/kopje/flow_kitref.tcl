@@ -274,7 +274,8 @@ proc kopje::flow::kitref_check {pad corner_name model {bench 0}} {
         }
         kit_report $pad $corner $model $opinion schematic
     } else {
-        lappend lines "not compared: $schematic is not built (the release run builds it)"
+        lappend lines "not compared: $schematic is not built (the release run builds the\
+            schematic's view at ss_ss_100C_1v60_1v65 alone)"
     }
 
     write_report $name kitref_$corner_name.txt $lines
