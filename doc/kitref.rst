@@ -399,7 +399,7 @@ What the nine operating points show
 The misses follow VDDIO. At 1.65 V (five ss corners, -40 C and 100 C, VCCD
 1.35 V to 1.60 V) our transitions are short of the kit's in every class
 and at every corner, by 12% to 15% in median on the rise, while the delays
-agree within 3.2%. At 3.0 V and 3.3 V the errors are small or change sign,
+agree within 3.5%. At 3.0 V and 3.3 V the errors are small or change sign,
 and at 5.5 V our edges are slower than the kit's in every class. One figure
 per corner explains most of it, measured the way the rise at
 ``ss_ss_100C_1v60_1v65`` was: between the kit's two heaviest loads (about
@@ -512,9 +512,11 @@ Temperature moves the medians by a few points without changing their sign.
 At 1.65 V and VCCD 1.60 V the cold corner misses by more (rise 13.7% against
 12.3%, fall 12.5% against 6.9%), and at 5.5 V the cold corner has the larger
 rise error (23.3% against 16.0%) and the hot one the larger fall error
-(25.4% against 18.8%). VCCD moves nothing that we compare: at -40 C and
-1.65 V the three corners from VCCD 1.35 V to 1.60 V have the same transition
-medians (13.7% and 12.5%), and their delays differ by under two points.
+(25.4% against 18.8%). VCCD moves little. At -40 C and 1.65 V the three
+corners from VCCD 1.35 V to 1.60 V have the same transition medians (13.7%
+and 12.5%), and their delays differ by under two points. At 100 C, VCCD
+1.40 V against 1.60 V adds three points to the rise error (15.2% against
+12.3%) and moves the others by under two.
 Process cannot be told apart from VDDIO in the kit's set, because the kit
 ships tt only at 3.3 V and ff only at 5.5 V, with no two of ss, tt and ff at
 one supply.

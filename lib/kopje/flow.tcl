@@ -706,66 +706,86 @@ proc kopje::flow::measure_many {requests} {
         lappend pending [dict merge $request {doublings 0}]
     }
     set measured [dict create]
+    set shunted_tags {}
     while {[llength $pending]} {
-        set jobs {}
-        foreach request $pending {
-            set context [dict get $request context]
-            set total [dict get $request total]
-            set doublings [dict get $request doublings]
-            set unit [dict get $context header scale capacitance]
-            set solver [expr {[dict exists $context solver] ? [dict get $context solver] : ""}]
-            set window [expr {($window_base + $window_per_farad * $total * $unit) * 2 ** $doublings}]
-            lassign [kopje::arcs::arc_deck [dict get $context pad] [dict get $context corner] \
-                [dict get $context netlist] [dict get $context ports] [dict get $context model] \
-                [dict get $context arc] [dict get $context header] [dict get $context grid] \
-                [expr {$total * $unit}] [dict get $context pin_capacitance] $window $solver] \
-                deck plan swings
-            if {[dict exists $request shunted] || [dict get $context label] in $shunted_labels} {
-                set deck [shunted $deck]
-            }
-            set id [kopje::pool::submit $deck -temp [dict get $context corner temp] \
-                -label "[dict get $context label] load $total"]
-            lappend jobs [dict merge $request [dict create id $id plan $plan swings $swings]]
-        }
-        kopje::pool::wait {*}[lmap job $jobs {dict get $job id}]
-        set pending {}
-        foreach job $jobs {
-            set context [dict get $job context]
-            set arc [dict get $context arc]
-            set total [dict get $job total]
-            set result [kopje::pool::result [dict get $job id]]
-            if {[dict get $result status] ne "ok" && ![dict exists $job shunted]
-                    && [string match "*initial timepoint*" [read_log $result]]} {
-                log "[dict get $context label] load $total: the transient's first step failed;\
-                    running it again with rshunt = $kopje::flow::rescue_rshunt ohm, and the\
-                    later decks of this arc and corner with it from the start"
-                dict set job shunted 1
-                if {[dict get $context label] ni $shunted_labels} {
-                    lappend shunted_labels [dict get $context label]
+        while {[llength $pending]} {
+            set jobs {}
+            foreach request $pending {
+                set context [dict get $request context]
+                set total [dict get $request total]
+                set doublings [dict get $request doublings]
+                set unit [dict get $context header scale capacitance]
+                set solver [expr {[dict exists $context solver] ? [dict get $context solver] : ""}]
+                set window [expr {($window_base + $window_per_farad * $total * $unit) * 2 ** $doublings}]
+                lassign [kopje::arcs::arc_deck [dict get $context pad] [dict get $context corner] \
+                    [dict get $context netlist] [dict get $context ports] [dict get $context model] \
+                    [dict get $context arc] [dict get $context header] [dict get $context grid] \
+                    [expr {$total * $unit}] [dict get $context pin_capacitance] $window $solver] \
+                    deck plan swings
+                if {[dict exists $request shunted] || [dict get $context label] in $shunted_labels} {
+                    set deck [shunted $deck]
+                    dict set request shunted 1
                 }
-                lappend pending [dict remove $job id plan swings]
-                continue
+                set id [kopje::pool::submit $deck -temp [dict get $context corner temp] \
+                    -label "[dict get $context label] load $total"]
+                lappend jobs [dict merge $request [dict create id $id plan $plan swings $swings]]
             }
-            set result [ok_result [dict get $job id]]
-            set tag [dict get $job tag]
-            if {![dict exists $measured $tag]} {
-                dict set measured $tag [dict create points {} runs {}]
-            }
-            dict with measured $tag {
-                lappend runs [list "[join $arc ->] load $total" $result]
-            }
-            if {[catch {kopje::arcs::arc_points $result [dict get $job plan] [dict get $job swings] \
-                    [dict get $context header] $arc $settle} found]} {
-                if {[string match "*not settled*" $found] && [dict get $job doublings] < $window_doublings} {
-                    log "[dict get $context label] load $total: $found; doubling the window"
-                    dict incr job doublings
+            kopje::pool::wait {*}[lmap job $jobs {dict get $job id}]
+            set pending {}
+            foreach job $jobs {
+                set context [dict get $job context]
+                set arc [dict get $context arc]
+                set total [dict get $job total]
+                set result [kopje::pool::result [dict get $job id]]
+                if {[dict get $result status] ne "ok" && ![dict exists $job shunted]
+                        && [string match "*initial timepoint*" [read_log $result]]} {
+                    log "[dict get $context label] load $total: the transient's first step failed;\
+                        running it again with rshunt = $kopje::flow::rescue_rshunt ohm, and the\
+                        later decks of this arc and corner with it from the start"
+                    dict set job shunted 1
+                    if {[dict get $context label] ni $shunted_labels} {
+                        lappend shunted_labels [dict get $context label]
+                    }
                     lappend pending [dict remove $job id plan swings]
                     continue
                 }
-                error "[dict get $context label] at load $total: $found"
+                set result [ok_result [dict get $job id]]
+                set tag [dict get $job tag]
+                if {![dict exists $measured $tag]} {
+                    dict set measured $tag [dict create points {} runs {}]
+                }
+                dict with measured $tag {
+                    lappend runs [list "[join $arc ->] load $total" $result]
+                }
+                if {[catch {kopje::arcs::arc_points $result [dict get $job plan] [dict get $job swings] \
+                        [dict get $context header] $arc $settle} found]} {
+                    if {[string match "*not settled*" $found] && [dict get $job doublings] < $window_doublings} {
+                        log "[dict get $context label] load $total: $found; doubling the window"
+                        dict incr job doublings
+                        lappend pending [dict remove $job id plan swings]
+                        continue
+                    }
+                    error "[dict get $context label] at load $total: $found"
+                }
+                dict with measured $tag {
+                    lappend points {*}$found
+                }
+                if {[dict exists $job shunted]} {
+                    lappend shunted_tags $tag
+                }
             }
-            dict with measured $tag {
-                lappend points {*}$found
+        }
+
+        # A deck that ran before its arc and corner needed the shunt runs
+        # again with it, so that every point of a table comes from the
+        # same netlist.
+        foreach request $requests {
+            set tag [dict get $request tag]
+            if {[dict get $request context label] in $shunted_labels && $tag ni $shunted_tags} {
+                log "[dict get $request context label] load [dict get $request total]: running it\
+                    again with the shunt, as the other decks of this arc and corner"
+                dict unset measured $tag
+                lappend pending [dict merge $request {doublings 0 shunted 1}]
             }
         }
     }
