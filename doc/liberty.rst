@@ -97,8 +97,9 @@ Decks that fail their first step
 At ``ff_ff_n40C_1v95_1v95`` three of the first four OUT-to-PAD decks find
 their operating point and then stop at the transient's first step
 ("timestep too small; initial timepoint") on an internal node of the
-extraction, and so does the three-state check at ``tt_tt_025C_1v80_1v80``
-and at ``ss_ss_n40C_1v60_1v65``. One more deck at ``ff_ff_n40C_1v95_1v95``
+extraction, and so do the three-state check at ``ff_ff_n40C_1v95_1v95``,
+``tt_tt_025C_1v80_1v80`` and ``ss_ss_n40C_1v60_1v65`` and one lookup deck
+at ``ff_ff_n40C_1v95_1v95``. One more deck at ``ff_ff_n40C_1v95_1v95``
 (8.75 pF) ran ngspice's transient operating point for over half an hour
 before we stopped it. A probe of a failing deck ran through with any of
 ``.option gmin=1e-10``, ``.option rshunt=1e12`` or a reltol of 1e-3.
@@ -106,7 +107,8 @@ before we stopped it. A probe of a failing deck ran through with any of
 The flow runs a deck that fails this way once more with ``rshunt=1e12``
 (a 1e12 ohm shunt from every node to ground, 2 pA at 2 V) and logs it. From
 then on every deck of that arc and corner runs with the shunt, those run
-before included, so that a table comes from one netlist. Decks of other
+before included, so that a table comes from one netlist. The lookup check
+does the same with its own decks, and the three-state check has one deck. Decks of other
 corners keep their cached runs. A deck that still fails stops the run. The
 shunt is not free at -40 C: at 3.495 pF it moves the transitions by 0.5%
 to 0.6% and the delays by under 0.03% against the run without it, most

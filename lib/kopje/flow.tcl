@@ -1047,9 +1047,31 @@ proc kopje::flow::lookup_check {pad corner_name model} {
         set id [kopje::pool::submit $deck -temp [dict get $corner temp] \
             -label "$name lookup check $corner_name board $board slew $slew"]
         lappend jobs [dict create id $id plan $plan swings $swings sta $sta slew $slew \
-            board $board total $total reason $reason]
+            board $board total $total reason $reason deck $deck]
     }
     kopje::pool::wait
+
+    # as for the tables: once a deck needs the shunt, every deck has it
+    set failed_first_step 0
+    foreach job $jobs {
+        set result [kopje::pool::result [dict get $job id]]
+        if {[dict get $result status] ne "ok" && [string match "*initial timepoint*" [read_log $result]]} {
+            set failed_first_step 1
+        }
+    }
+    if {$failed_first_step} {
+        log "$name lookup check $corner_name: a deck's transient failed its first step; running\
+            every deck again with rshunt = $kopje::flow::rescue_rshunt ohm"
+        set shunted_jobs {}
+        foreach job $jobs {
+            set id [kopje::pool::submit [shunted [dict get $job deck]] -temp [dict get $corner temp] \
+                -label "$name lookup check $corner_name board [dict get $job board] slew\
+                [dict get $job slew], shunted"]
+            lappend shunted_jobs [dict replace $job id $id]
+        }
+        set jobs $shunted_jobs
+        kopje::pool::wait
+    }
 
     set figures {}
     foreach job $jobs {
