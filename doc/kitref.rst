@@ -443,8 +443,8 @@ with the kit's own table (``build/reports/gpiov2/kitslope_CORNER.txt``).
      - 1.40
      - -15.2%
      - -6.2%
-     - not run
-     - not run
+     - 0.829
+     - 0.927
    * - ss_ss_n40C_1v40_1v65
      - 1.65
      - -40
