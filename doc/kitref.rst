@@ -397,9 +397,9 @@ What the nine operating points show
 -----------------------------------
 
 The misses follow VDDIO. At 1.65 V (five ss corners, -40 C and 100 C, VCCD
-1.35 V to 1.60 V) our transitions are short of the kit's in every class
-and at every corner, by 12% to 15% in median on the rise, while the delays
-agree within 3.5%. At 3.0 V and 3.3 V the errors are small or change sign,
+1.35 V to 1.60 V) our transitions are shorter than the kit's at every
+corner, by 12% to 15% in median on the rise and 6% to 13% on the fall,
+while the delays agree within 3.5%. At 3.0 V and 3.3 V the errors are small or change sign,
 and at 5.5 V our edges are slower than the kit's in every class. One figure
 per corner explains most of it, measured the way the rise at
 ``ss_ss_100C_1v60_1v65`` was: between the kit's two heaviest loads (about
