@@ -113,10 +113,15 @@ max corner of the IBIS family. The max corner's waveform, C_comp and I-V
 decks cost 576 s of ngspice here, about 5 minutes on two workers.
 
 The release run (``make release``) adds the grid refinement (14 OUT-to-PAD
-decks), the OUT-to-PAD views at three more shipped corners on a grid to
-100 pF (10 load points each, 3 to 4 minutes a deck), their lookup and
-three-state checks, the schematic's view, and the reduction comparison (8
-delay decks and 2 capacitance decks, of which the full extraction's take
-107 s to 128 s each). Its signoff run on commit ``38b7c94`` took 17 min 17 s
-on six cores (``doc/kitref.rst``). It now also plays back the IBIS file's
-typ and max columns first (6 transistor decks of about 4 minutes each).
+decks), the OUT-to-PAD views on a grid to 100 pF at the 1v8 family's typ
+and max corners and at eight shipped corners (11 to 15 load points each,
+about 2 to 4 minutes a deck, with four input transitions at the low-VCCD
+ss corners), their lookup and three-state checks, the twin comparison, the
+schematic's view, and the reduction comparison (8 delay decks and 2
+capacitance decks, of which the full extraction's take 107 s to 128 s
+each). It plays back the IBIS file's typ and max columns first (6
+transistor decks of about 4 minutes each). Its signoff run on commit
+``93e11e6`` took 22 min 58 s on six cores, of which the arcs check took
+1315 s for the three corners where the arc is written (``doc/kitref.rst``).
+A new Liberty corner took about 30 to 45 minutes on two workers here, so the
+release run wants more cores than CI.

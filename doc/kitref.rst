@@ -531,18 +531,18 @@ simulated.
 The release run
 ---------------
 
-``signoff/release.toml`` holds the OUT-to-PAD view at the four shipped
-corners, the kit comparison at each (the ``kitref`` bench and its
-``kit_median`` row), the 1v8 family's IBIS file with its clamp-DC playback,
-the reduction comparison and the four planted faults. We built its
-Liberty views with ``bin/kopje liberty`` at each corner (the CI corner on
-its committed grid, which an earlier ``refine`` run made, the other three on
-the release grid, and the schematic), kept the IBIS file of the earlier
-build, and ran ``signoff run signoff/release.toml`` once on commit
-``38b7c94``, on 2026-12-21, on six cores. ``make release`` as a whole was
-not run. It took 17 min 17 s and ended ``SIGNOFF OPEN``: every item that
-failed stands in ``signoff/pending``. We ran it without ``--release``,
-which passes only with that list empty.
+``signoff/release.toml`` holds the OUT-to-PAD view at eleven corners (the
+1v8 family's three and eight more shipped ones), the kit comparison at the
+nine shipped operating points (the ``kitref`` bench and its ``kit_median``
+row), the 1v8 family's IBIS file with its clamp-DC, endpoint and transient
+playback checks, the reduction comparison and eight planted faults. We
+built its views with ``bin/kopje liberty`` and the checks that ``make
+release`` runs, corner by corner, kept the IBIS file and the schematic's
+view of the earlier release run, and ran ``signoff run
+signoff/release.toml`` once whole on commit ``93e11e6``, on 2026-12-21, on
+six cores. ``make release`` as a whole was not run. The signoff run took
+22 min 58 s and ended ``SIGNOFF FAIL``. We ran it without ``--release``,
+which passes only with ``signoff/pending`` empty.
 
 .. list-table:: The release run of signoff
    :header-rows: 1
@@ -551,37 +551,83 @@ which passes only with that list empty.
      - Verdict
      - What it judged
    * - liberty
-     - pass, 28 items
-     - the four libraries read by OpenSTA and Yosys, their conditions and pins
+     - pass, 77 items
+     - the eleven libraries read by OpenSTA and Yosys, their conditions and
+       pins
    * - rebuilt
-     - pass, 6 items
-     - the committed Liberty sample, the four committed grids and the IBIS file
+     - error, 14 of 15 items
+     - the committed Liberty samples at ``ss_ss_100C_1v60_1v65`` and at the
+       1v8 family's typ and max corners and the ten committed grids pass;
+       the IBIS file is not written in the release run, because the typ
+       column's transient playback misses (``doc/playback.rst``)
    * - spec
-     - pass, 8 rows
-     - ``kit_median`` 0 at each shipped corner, ``clamp_dc`` 0.468, the
-       reduction rows (0.669% against the full extraction, 0.939 of the
-       schematic's run time)
+     - error, 9 of 11 rows
+     - ``kit_median`` 0 at each of the nine shipped operating points, the
+       playback rows 0, the reduction rows as before; ``clamp_dc`` and
+       ``endpoint`` give no value without the IBIS file
    * - faults
-     - pass, 4 items
-     - the three IBIS faults caught by ``clamp_dc``, and
-       ``kit_gate_delays_only`` caught by ``kit_median`` (1 written arc
-       that misses, at ``ss_ss_100C_1v60_1v65``)
+     - open, 2 of 8 items
+     - ``kit_gate_delays_only`` caught by ``kit_median`` (1 written arc
+       that misses) and ``playback_crossings_only`` by
+       ``playback_transition``; the six clamp-DC and endpoint faults catch
+       nothing without the IBIS file (``release:faults:*``)
    * - logic
-     - open, 4 items
+     - open, 11 items
      - the disabled pad read as driven at every corner, a ``tool:`` row
    * - arcs
-     - open, 4 of 16 items
-     - the OUT-to-PAD items at ``ss_ss_100C_1v60_3v00``, the only corner
-       where the arc is written, 6.7% to 10.0% apart because signoff puts
-       the whole load index outside the pad, ``tool:`` rows
+     - fail, 31 of 46 items
+     - the OUT-to-PAD items at the three corners where the arc is written,
+       ``ss_ss_100C_1v60_3v00``, ``tt_tt_025C_1v80_1v80`` and
+       ``ff_ff_n40C_1v95_1v95``, 5.6% to 12.6% apart because signoff puts
+       the whole load index outside the pad. The rows at the 1v8 corners
+       were added to ``signoff/pending`` after this run, as ``tool:`` rows
+       with their figures.
    * - reference
      - not applicable
      - signoff compares standard cells only, so the kit comparison is ours
 
-Our own checks stand in for the two open checks at the release corners.
-``bin/kopje check lookup gpiov2 CORNER``, run on the same day, agreed with
-ngspice within 1.33% (``tt_tt_025C_1v80_3v30``), 1.38%
-(``ss_ss_100C_1v60_3v00``) and 1.92% (``ff_ff_n40C_1v95_5v50``) against its
-5% bound, and ``bin/kopje check threestate gpiov2 CORNER`` passed every
-step at the three corners, its charging time giving the disabled pad
-1.75% to 2.57% above the written capacitance.
+Looked up at the load plus PAD's written capacitance, our tables are
+within 2.9% of signoff's ngspice at every arcs item that failed at the two
+1v8 corners, so the convention explains those items. Our own checks stand
+in at every release corner, each run on 2026-12-21:
+
+.. list-table:: Lookup and three-state checks at the release corners
+   :header-rows: 1
+
+   * - Corner
+     - Lookup, worst of 5% or 2 ps
+     - Disabled pad's capacitance by charging time, against the written
+   * - tt_tt_025C_1v80_1v80
+     - 1.66%
+     - -2.74%
+   * - ff_ff_n40C_1v95_1v95
+     - 1.97%
+     - -1.17%
+   * - tt_tt_025C_1v80_3v30
+     - 1.33%
+     - +2.24%
+   * - ss_ss_100C_1v60_3v00
+     - 1.38%
+     - +2.57%
+   * - ff_ff_n40C_1v95_5v50
+     - 1.92%
+     - +1.75%
+   * - ss_ss_n40C_1v60_1v65
+     - 1.35%
+     - -1.23%
+   * - ss_ss_100C_1v40_1v65
+     - 1.84%
+     - -0.56%
+   * - ss_ss_n40C_1v35_1v65
+     - 1.36%
+     - -1.23%
+   * - ss_ss_n40C_1v40_1v65
+     - 1.36%
+     - -1.22%
+   * - ff_ff_100C_1v95_5v50
+     - 1.98%
+     - +2.04%
+
+Every three-state step passed at every corner. The lookup check reads the
+characterised view, so it also judges the corners where the arc is left
+out of the written library.
