@@ -278,8 +278,9 @@ part stands in ``signoff/pending``.
    * - 17
      - CI budget. The OUT-to-PAD arc at the 1v8 typ corner would add about
        6 minutes of characterisation and 12 minutes of signoff's arcs rerun
-       to CI, which with the 29 minutes of the run reviewed and the 19
-       minutes of parts still to come gives about 66 minutes.
+       to CI, which with the 29 minutes that CI took at the time of the
+       review and the 19 minutes of parts still to come gives about 66
+       minutes.
      - high
      - CI keeps one Liberty corner (ss_ss_100C_1v60_1v65). The 1v8
        family's typ and max corners and the other shipped corners run under

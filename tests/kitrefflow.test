@@ -192,8 +192,8 @@ test kitrefflow-5.4 {a header without a temperature fails} -body {
     lindex [kitrefflow::header_check [string map {".temp -40" ""} $kitrefflow::header]] 1
 } -match glob -result {*gives no temp}
 
-# heavy-load slopes: the probe's figures at ss_ss_100C_1v60_1v65 by hand,
-# (142.59 - 23.536) / (550 - 89.19) = 0.25836 ns/pF against
+# heavy-load slopes on the probe's figures at ss_ss_100C_1v60_1v65, worked
+# out beside the code: (142.59 - 23.536) / (550 - 89.19) = 0.25836 ns/pF against
 # (171.26 - 27.835) / 460.81 = 0.31125, so the kit's pullup gives 0.8301
 # of our current; the fall, 29.062 / 31.300 = 0.9285
 test kitrefflow-6.1 {slopes and the current ratio against a hand calculation} -body {

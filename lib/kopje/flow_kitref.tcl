@@ -68,21 +68,24 @@ proc kopje::flow::kit_reading {pad model netlist} {
         error "kitref: the kit's index is read at $kitref_reading_corner, whose characterised view\
             $characterised is not built; run kopje liberty [dict get $pad name] $kitref_reading_corner first"
     }
-    set when ""
-    foreach group [kopje::kitref::timing_groups $characterised $cell] {
-        if {[dict get $group related] eq "OUT" && [dict get $group pin] eq $pad_pin} {
-            set when [dict get $group when]
-        }
-    }
-    if {$when eq ""} {
-        error "kitref: $characterised has no OUT-to-$pad_pin arc to read the kit's index with"
-    }
+    set when [out_pad_when $pad $characterised]
     set ours [kopje::kitref::our_timing $characterised $cell $pad_pin OUT]
     set kit [kopje::kitref::kit_timing [kopje::kit::path io_lib [dict get $corner file]] $cell \
         $pad_pin OUT combinational $when]
     set index [kit_index $pad $corner $model $netlist $ours $kit [list OUT $pad_pin]]
     return [dict merge $index [dict create corner $kitref_reading_corner \
         offset [kopje::kitref::first_offset $kit]]]
+}
+
+# the when condition of the OUT-to-PAD arc in a characterised view
+proc kopje::flow::out_pad_when {pad characterised} {
+    set pad_pin [dict get $pad pad]
+    foreach group [kopje::kitref::timing_groups $characterised [dict get $pad subckt]] {
+        if {[dict get $group related] eq "OUT" && [dict get $group pin] eq $pad_pin} {
+            return [dict get $group when]
+        }
+    }
+    error "kitref: $characterised has no OUT-to-$pad_pin arc"
 }
 
 # One transient of our netlist with the kit's first index as the load
@@ -461,15 +464,7 @@ proc kopje::flow::kit_slopes {pad corner_name model} {
     if {![file readable $characterised]} {
         error "$characterised not found; run kopje liberty $name $corner_name first"
     }
-    set when ""
-    foreach group [kopje::kitref::timing_groups $characterised $cell] {
-        if {[dict get $group related] eq "OUT" && [dict get $group pin] eq $pad_pin} {
-            set when [dict get $group when]
-        }
-    }
-    if {$when eq ""} {
-        error "kitref: $characterised has no OUT-to-$pad_pin arc"
-    }
+    set when [out_pad_when $pad $characterised]
     set ours [kopje::kitref::our_timing $characterised $cell $pad_pin OUT]
     set kit [kopje::kitref::kit_timing $kit_file $cell $pad_pin OUT combinational $when]
     set slew [kit_slew $ours $kit]

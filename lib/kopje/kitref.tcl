@@ -598,6 +598,17 @@ proc kopje::kitref::describe {key} {
     return $text
 }
 
+# the keys of the first dict in its order, then those only the second has
+proc kopje::kitref::union_keys {first second} {
+    set keys [dict keys $first]
+    foreach key [dict keys $second] {
+        if {![dict exists $first $key]} {
+            lappend keys $key
+        }
+    }
+    return $keys
+}
+
 # Compare the timing groups of CELL in a kit file and its twin, table by
 # table and number by number as written. Returns a dict of tables, the
 # count of tables found in both, and differences, one sentence each.
@@ -623,12 +634,7 @@ proc kopje::kitref::twin_differences {path twin cell} {
     # timing groups in the first file's order, then those of the twin only
     set groups_1 [dict get $first groups]
     set groups_2 [dict get $second groups]
-    set keys [dict keys $groups_1]
-    foreach key [dict keys $groups_2] {
-        if {![dict exists $groups_1 $key]} {
-            lappend keys $key
-        }
-    }
+    set keys [union_keys $groups_1 $groups_2]
     set tables 0
     foreach key $keys {
         set list_1 [expr {[dict exists $groups_1 $key] ? [dict get $groups_1 $key] : {}}]
@@ -659,12 +665,7 @@ proc kopje::kitref::twin_differences {path twin cell} {
             # tables of the pair
             set tables_1 [dict get $group_1 tables]
             set tables_2 [dict get $group_2 tables]
-            set kinds [dict keys $tables_1]
-            foreach kind [dict keys $tables_2] {
-                if {![dict exists $tables_1 $kind]} {
-                    lappend kinds $kind
-                }
-            }
+            set kinds [union_keys $tables_1 $tables_2]
             foreach kind $kinds {
                 if {![dict exists $tables_2 $kind]} {
                     lappend differences "$where: $kind at line [dict get $tables_1 $kind line] of $one\
