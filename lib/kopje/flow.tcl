@@ -837,10 +837,11 @@ proc kopje::flow::same_load {point load unit} {
     return [expr {abs([dict get $point total] - $load * $unit) <= 1e-9 * $load * $unit}]
 }
 
-# At the 1v8 family's typ and max corners some decks find their operating
-# point and then fail the transient's first step on an internal node of
-# the extraction. A shunt of 1e12 ohm from every node to ground lets them
-# start; it draws 2 pA at 2 V, far below any current a table holds.
+# At some cold and 1v8 corners a deck finds its operating point and then
+# fails the transient's first step on an internal node of the extraction.
+# A shunt of 1e12 ohm from every node to ground lets it start. It draws
+# 2 pA at 2 V, yet at -40 C it still moves the transitions by about 0.5%,
+# so a table takes it at every point or at none.
 variable kopje::flow::rescue_rshunt 1e12
 
 # Without the shunt one such deck (8.75 pF at ff_ff_n40C_1v95_1v95) ran
