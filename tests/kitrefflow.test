@@ -225,6 +225,17 @@ test kitrefflow-6.5 {a garbled or missing figure fails} -body {
         [catch {kopje::flow::heavy_slopes {10 20} {} {}} m5] $m5
 } -result {1 {slopes: ours rise_transition transition "NaN" is not a positive number} 1 {slopes: ours rise_transition needs two transitions, not "1"} 1 {slopes: the kit gives no rise_transition} 1 {slopes: load "x" is not a number} 1 {slopes: no class to compare}}
 
+test kitrefflow-6.6 {the kit's transition nearest the middle of ours, in both orders} -body {
+    set ours {cell_rise {index_1 {0.1 0.5 1.5 5}}}
+    list [kopje::flow::kit_slew $ours {cell_rise {index_1 {0.01 0.84 1.67 2.5 5}}}] \
+        [kopje::flow::kit_slew $ours {cell_rise {index_1 {5 2.5 1.67 0.84 0.01}}}] \
+        [kopje::flow::kit_slew {cell_rise {index_1 {0.1 0.5 1.5}}} {cell_rise {index_1 {0.01 0.26 0.51 0.76 1.5}}}]
+} -result {1.67 1.67 0.51}
+
+test kitrefflow-6.7 {no kit transition inside ours fails} -body {
+    kopje::flow::kit_slew {cell_rise {index_1 {0.1 0.5 1.5}}} {cell_rise {index_1 {0.01 1.67 5}}}
+} -returnCodes error -result {kitref: no input transition of the kit's table lies inside ours}
+
 # corners of a Liberty view
 test kitrefflow-7.1 {a shipped corner takes its own kit file and header} -body {
     set setting [kopje::flow::liberty_corner [kopje::pad::find gpiov2] ss_ss_100C_1v60_1v65]
