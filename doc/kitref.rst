@@ -250,8 +250,9 @@ magnitudes, with the worst signed error in parentheses. The two
      - 49.9% (-73.2%)
 
 So of the nine operating points only ``ss_ss_100C_1v60_3v00`` writes the
-arc. Every signed median has the sign of its worst error there except the
-fall transition at ``ss_ss_100C_1v60_3v00`` (+1.9%). Our grid starts at 0.1 ns
+arc. Every signed median has the sign of its worst error except the fall
+transition at ``ss_ss_100C_1v60_3v00`` (+1.9%) and the cell rise at
+``ss_ss_n40C_1v60_1v65`` (+0.5%). Our grid starts at 0.1 ns
 input transition and at the pad plus 0.01 pF or so, so the kit's 0.01 ns row
 and its 0.01 pF column are not compared anywhere, nor its 89.19 pF and 550 pF
 columns at ``ss_ss_100C_1v60_1v65`` (our CI grid ends at 20 pF) and its
