@@ -121,7 +121,7 @@ schematic's view, and the reduction comparison (8 delay decks and 2
 capacitance decks, of which the full extraction's take 107 s to 128 s
 each). It plays back the IBIS file's typ and max columns first (6
 transistor decks of about 4 minutes each). Its signoff run on commit
-``93e11e6`` took 22 min 58 s on six cores, of which the arcs check took
-1315 s for the three corners where the arc is written (``doc/kitref.rst``).
+``7e0d623`` took 22 min 3 s on six cores, of which the arcs check took
+1256 s for the three corners where the arc is written (``doc/kitref.rst``).
 A new Liberty corner took about 30 to 45 minutes on two workers here, so the
 release run wants more cores than CI.

@@ -540,10 +540,13 @@ playback checks, the reduction comparison and eight planted faults. We
 built its views with ``bin/kopje liberty`` and the checks that ``make
 release`` runs, corner by corner, kept the IBIS file and the schematic's
 view of the earlier release run, and ran ``signoff run
-signoff/release.toml`` once whole on commit ``93e11e6``, on 2026-12-21, on
-six cores. ``make release`` as a whole was not run. The signoff run took
-22 min 58 s and ended ``SIGNOFF FAIL``. We ran it without ``--release``,
-which passes only with ``signoff/pending`` empty.
+signoff/release.toml`` whole on commit ``93e11e6`` and again on
+``7e0d623``, after adding the ``tool:`` rows of the arcs items at the 1v8
+typ and max corners, both on 2026-12-21 on six cores. ``make release`` as a
+whole was not run. The second signoff run took 22 min 3 s and ended
+``SIGNOFF FAIL``, because two checks err while the IBIS file is not
+written. We ran it without ``--release``, which passes only with
+``signoff/pending`` empty.
 
 .. list-table:: The release run of signoff
    :header-rows: 1
@@ -576,13 +579,12 @@ which passes only with ``signoff/pending`` empty.
      - open, 11 items
      - the disabled pad read as driven at every corner, a ``tool:`` row
    * - arcs
-     - fail, 31 of 46 items
+     - open, 31 of 46 items
      - the OUT-to-PAD items at the three corners where the arc is written,
        ``ss_ss_100C_1v60_3v00``, ``tt_tt_025C_1v80_1v80`` and
-       ``ff_ff_n40C_1v95_1v95``, 5.6% to 12.6% apart because signoff puts
-       the whole load index outside the pad. The rows at the 1v8 corners
-       were added to ``signoff/pending`` after this run, as ``tool:`` rows
-       with their figures.
+       ``ff_ff_n40C_1v95_1v95``; 15 are 5.6% to 12.6% apart because signoff
+       puts the whole load index outside the pad, ``tool:`` rows (the first
+       run failed here, before the rows at the 1v8 corners were added)
    * - reference
      - not applicable
      - signoff compares standard cells only, so the kit comparison is ours
