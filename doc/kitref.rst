@@ -157,17 +157,17 @@ magnitudes, with the worst signed error in parentheses. The two
      - Verdict
    * - ss_ss_100C_1v60_1v65
      - 24
-     - 1.9% (-7.5%)
-     - 12.3% (-19.0%)
-     - 2.2% (-3.7%)
-     - 6.9% (-14.1%)
+     - 1.89% (-7.54%)
+     - 12.30% (-18.99%)
+     - 2.23% (-3.65%)
+     - 6.85% (-14.06%)
      - left out
    * - ss_ss_n40C_1v60_1v65
      - 30
-     - 1.3% (-12.8%)
-     - 13.7% (-21.4%)
-     - 1.5% (-8.9%)
-     - 12.5% (-21.6%)
+     - 1.28% (-12.79%)
+     - 13.72% (-21.42%)
+     - 1.53% (-8.85%)
+     - 12.48% (-21.57%)
      - left out
    * - ss_ss_n40C_1v60_1v65_nointpwr
      - 30
@@ -178,52 +178,52 @@ magnitudes, with the worst signed error in parentheses. The two
      - tables equal to ss_ss_n40C_1v60_1v65's, compared once there
    * - ss_ss_100C_1v40_1v65
      - 30
-     - 3.5% (-11.1%)
-     - 15.2% (-19.0%)
-     - 2.6% (-5.9%)
-     - 6.2% (-14.1%)
+     - 3.46% (-11.05%)
+     - 15.20% (-19.00%)
+     - 2.58% (-5.92%)
+     - 6.20% (-14.08%)
      - left out
    * - ss_ss_n40C_1v40_1v65
      - 30
-     - 1.0% (-12.8%)
-     - 13.7% (-21.4%)
-     - 2.9% (-9.0%)
-     - 12.5% (-21.6%)
+     - 0.98% (-12.80%)
+     - 13.72% (-21.43%)
+     - 2.87% (-8.98%)
+     - 12.48% (-21.57%)
      - left out
    * - ss_ss_n40C_1v35_1v65
      - 30
-     - 1.1% (-12.6%)
-     - 13.7% (-21.4%)
-     - 3.2% (-9.1%)
-     - 12.5% (-21.6%)
+     - 1.07% (-12.63%)
+     - 13.72% (-21.44%)
+     - 3.16% (-9.05%)
+     - 12.48% (-21.56%)
      - left out
    * - ss_ss_100C_1v60_3v00
      - 30
-     - 7.2% (-7.6%)
-     - 8.8% (-11.0%)
-     - 2.9% (-4.3%)
-     - 4.0% (-5.1%)
+     - 7.15% (-7.59%)
+     - 8.78% (-11.03%)
+     - 2.91% (-4.27%)
+     - 3.99% (-5.13%)
      - written
    * - tt_tt_025C_1v80_3v30
      - 30
-     - 2.1% (+4.0%)
-     - 2.6% (+8.9%)
-     - 7.0% (+8.3%)
-     - 14.5% (+15.0%)
+     - 2.12% (+4.04%)
+     - 2.61% (+8.89%)
+     - 6.96% (+8.31%)
+     - 14.47% (+15.00%)
      - left out
    * - ff_ff_100C_1v95_5v50
      - 30
-     - 5.9% (+11.0%)
-     - 16.0% (+27.7%)
-     - 14.9% (+16.1%)
-     - 25.4% (+32.2%)
+     - 5.85% (+10.96%)
+     - 15.98% (+27.69%)
+     - 14.94% (+16.09%)
+     - 25.38% (+32.24%)
      - left out
    * - ff_ff_n40C_1v95_5v50
      - 30
-     - 6.1% (+13.1%)
-     - 23.3% (+41.3%)
-     - 12.5% (+14.5%)
-     - 18.8% (+31.6%)
+     - 6.08% (+13.06%)
+     - 23.34% (+41.29%)
+     - 12.48% (+14.50%)
+     - 18.76% (+31.60%)
      - left out
    * - ff_ff_n40C_1v95_5v50_nointpwr
      - 30
@@ -426,72 +426,72 @@ with the kit's own table (``build/reports/gpiov2/kitslope_CORNER.txt``).
      - 1.65
      - 100
      - 1.60
-     - -12.3%
-     - -6.9%
+     - -12.30%
+     - -6.85%
      - 0.830
      - 0.929
    * - ss_ss_n40C_1v60_1v65
      - 1.65
      - -40
      - 1.60
-     - -13.7%
-     - -12.5%
+     - -13.72%
+     - -12.48%
      - 0.799
      - 0.943
    * - ss_ss_100C_1v40_1v65
      - 1.65
      - 100
      - 1.40
-     - -15.2%
-     - -6.2%
+     - -15.20%
+     - -6.20%
      - 0.829
      - 0.927
    * - ss_ss_n40C_1v40_1v65
      - 1.65
      - -40
      - 1.40
-     - -13.7%
-     - -12.5%
+     - -13.72%
+     - -12.48%
      - 0.799
      - 0.946
    * - ss_ss_n40C_1v35_1v65
      - 1.65
      - -40
      - 1.35
-     - -13.7%
-     - -12.5%
+     - -13.72%
+     - -12.48%
      - 0.798
      - 0.944
    * - ss_ss_100C_1v60_3v00
      - 3.00
      - 100
      - 1.60
-     - -8.8%
-     - +1.9%
+     - -8.78%
+     - +1.87%
      - 0.910
      - 0.950
    * - tt_tt_025C_1v80_3v30
      - 3.30
      - 25
      - 1.80
-     - +2.5%
-     - +14.5%
+     - +2.48%
+     - +14.47%
      - 0.965
      - 0.953
    * - ff_ff_100C_1v95_5v50
      - 5.50
      - 100
      - 1.95
-     - +16.0%
-     - +25.4%
+     - +15.98%
+     - +25.38%
      - 1.072
      - 0.958
    * - ff_ff_n40C_1v95_5v50
      - 5.50
      - -40
      - 1.95
-     - +23.3%
-     - +18.8%
+     - +23.34%
+     - +18.76%
      - 1.055
      - 0.927
 
