@@ -400,8 +400,10 @@ What the nine operating points show
 The misses follow VDDIO. At 1.65 V (five ss corners, -40 C and 100 C, VCCD
 1.35 V to 1.60 V) our transitions are shorter than the kit's at every
 corner, by 12% to 15% in median on the rise and 6% to 13% on the fall,
-while the delays agree within 3.5%. At 3.0 V and 3.3 V the errors are small or change sign,
-and at 5.5 V our edges are slower than the kit's in every class. One figure
+while the delays agree within 3.5%. At 3.0 V and 3.3 V the signs are
+mixed: at ss our rises and rise delays are still short (8.8% and 7.2%), and
+at tt our falls are long (14.5%). At 5.5 V our edges are slower than the
+kit's in every class. One figure
 per corner explains most of it, measured the way the rise at
 ``ss_ss_100C_1v60_1v65`` was: between the kit's two heaviest loads (about
 89 pF and 550 pF outside the pad) a transition grows as load over driver
@@ -509,7 +511,8 @@ edge. A wiring resistance left out of our
 extraction would make ours faster there, not slower, so the light-load miss
 at 5.5 V has another cause, which we have not found.
 
-Temperature moves the medians by a few points without changing their sign.
+Temperature moves the transition medians by a few points without changing
+their sign.
 At 1.65 V and VCCD 1.60 V the cold corner misses by more (rise 13.7% against
 12.3%, fall 12.5% against 6.9%), and at 5.5 V the cold corner has the larger
 rise error (23.3% against 16.0%) and the hot one the larger fall error
