@@ -401,7 +401,7 @@ The misses follow VDDIO. At 1.65 V (five ss corners, -40 C and 100 C, VCCD
 1.35 V to 1.60 V) our transitions are shorter than the kit's at every
 corner, by 12% to 15% in median on the rise and 6% to 13% on the fall,
 while the delays agree within 3.5%. At 3.0 V and 3.3 V the signs are
-mixed: at ss our rises and rise delays are still short (8.8% and 7.2%), and
+mixed: at ss our rises and rise delays are still short (8.78% and 7.15%), and
 at tt our falls are long (14.5%). At 5.5 V our edges are slower than the
 kit's in every class. One figure
 per corner explains most of it, measured the way the rise at
